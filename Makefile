@@ -1,0 +1,37 @@
+# cicldoripple: digital LDO hard macro, IHP SG13G2.
+#   make typ      the whole regulator at the typical corner (load step 1.0 -> 1.2 mA)
+#   make test     everything CI runs: the builds, the project's own tests and `signoff run`
+#   make corners  the same run as `make typ` at the slow and fast corners
+#   make mismatch the same run as `make typ` with fixed-seed mismatch (5 samples)
+# Results: build/signoff/cicldoripple*/ (spec/table.md, spec/values.csv, each run's deck and log).
+
+SIGNOFF ?= signoff
+CONFIG  := signoff/cicldoripple.toml
+PYTHON  ?= python3
+JOBS    ?= 8
+
+.PHONY: all typ test corners mismatch unit-tests signoff clean
+
+all: rtl
+
+include mk/rtl.mk
+
+typ: rtl
+	$(SIGNOFF) sim $(CONFIG) step --corner tt -j 1
+
+corners: rtl
+	$(SIGNOFF) sim $(CONFIG) step --corner ss_hot,ff_cold -j 2
+
+mismatch: rtl
+	$(SIGNOFF) sim $(CONFIG) step --corner tt --samples 5 -j 5
+
+unit-tests:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -t .
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+test: rtl unit-tests signoff
+
+clean:
+	rm -rf build

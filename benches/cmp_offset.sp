@@ -1,0 +1,110 @@
+cicldoripple cmp_offset bench: comparator offset, delay and current with its real load
+* Stimulus: VIN = {vdd}. CLK 50 MHz, 0 to {vdd} with 100 ps edges, through 50 ohm into ldo_clkbuf,
+* whose output clocks ldo_cmp. VREF = 0.9 V through 50 ohm with C_ref = 40.5 pF of cap_cmim on
+* the pin, as in the macro. VFB is the macro's VOUT node: loaded by the output bank ldo_cap and
+* driven from a slow ramp through 1 kohm, so that the kickback sees the macro's own impedances on
+* both inputs (design review R9). UP is loaded by the feed-forward branch ldo_ffwd, the
+* controller's input and the wire; CLK by the controller's clock input and the wire.
+* Phase 1 (0 to 135 ns): VFB at 0.885 V, VREF stepped to 0.880 / 0.890 V on each clock fall, so
+* that UP toggles on every rising edge with 5 mV of overdrive: cmp_delay_ns, and the currents of
+* a mode-1 toggle pattern (cmp_iq_ua, clkbuf_iq_ua), clk_edge_ps.
+* Phase 2 (from 160 ns): VREF = 0.9 V; VFB ramps from -15 mV to +15 mV about VREF in 1.5 us
+* (0.4 mV a clock) and back. The ramp source leads by the pin's R*C (1 kohm * 400.5 pF) so the pin
+* itself moves as a clean triangle. The decision flips once each way; at each flip the
+* cycle-averaged VFB - VREF at the pins (two-pole 5 ns filters, equal on both pins, so their lag
+* cancels between the two directions) gives the threshold. offset_mv is the mean of the two
+* thresholds; without both flips the measures fail and no offset is printed.
+.param tper=20n
+* ramp: start, half-period, half-span, pin time constant
+.param tr0=160n
+.param trmp=1.5u
+.param vspan=15m
+.param vcm0=0.9
+.param taufb={1k*400.5p}
+.param slope={2*vspan/trmp}
+.param vlead={slope*taufb}
+.param vlo={vcm0-vspan}
+.param vhi={vcm0+vspan}
+.param tend={tr0+2*trmp+20n}
+
+VIN vin 0 {vdd}
+* separate 0 V sources in series with the comparator's and the clock buffer's VIN pins
+VICMP vin vin_cmp 0
+VICLK vin vin_clk 0
+
+* clock: 50 MHz, 100 ps edges, through 50 ohm
+VCK cks 0 PULSE(0 {vdd} 5n 100p 100p 9.9n {tper})
+RCK cks ckin 50
+XCB vin_clk 0 ckin ck ldo_clkbuf
+
+* VREF: phase 1 steps (each on a clock fall), then 0.9 V; through 50 ohm onto C_ref
+VREFS refs 0 PWL(0 {vlo-5m} 15n {vlo-5m} 15.1n {vlo+5m} 35n {vlo+5m} 35.1n {vlo-5m}
++ 55n {vlo-5m} 55.1n {vlo+5m} 75n {vlo+5m} 75.1n {vlo-5m} 95n {vlo-5m} 95.1n {vlo+5m}
++ 115n {vlo+5m} 115.1n {vlo-5m} 135n {vlo-5m} 135.1n {vcm0})
+RREF refs vref 50
+XCREF vref 0 cap_cmim w=30u l=30u m=30
+
+* VFB: the macro's VOUT node with its output bank, fed through 1 kohm from the ramp
+VFBS fbs 0 PWL(0 {vlo} {tr0} {vlo} {tr0+1n} {vlo+vlead} {tr0+trmp} {vhi+vlead}
++ {tr0+trmp+1n} {vhi-vlead} {tr0+2*trmp} {vlo-vlead} {tr0+2*trmp+1n} {vlo})
+RFB fbs vfb 1k
+XCAP vfb 0 ldo_cap
+
+* device under test
+XCMP vin_cmp 0 ck vref vfb up upb ldo_cmp
+
+* UP load, the real next stage: the feed-forward branch (its VBP held at 0.4 V, its VOUT on
+* 0.9 V), the controller's input (5 fF) and the top level's wire estimate for up (10 fF)
+XFF vin 0 vbp up vffo ldo_ffwd
+VBP vbp 0 0.4
+VFFO vffo 0 0.9
+CUP up 0 15f
+* clock load beside the comparator: the controller's clock input (5 fF) and the top level's wire
+* estimate for ck (15 fF)
+CCK ck 0 20f
+
+* measurement filters: two poles of 5 ns on each pin (100 kohm, 50 fF), equal on both sides
+RFA1 vfb fa1 100k
+CFA1 fa1 0 50f
+RFA2 fa1 fa2 100k
+CFA2 fa2 0 50f
+RRA1 vref ra1 100k
+CRA1 ra1 0 50f
+RRA2 ra1 ra2 100k
+CRA2 ra2 0 50f
+
+* the latch starts from a known state: UP = 0
+.ic v(up)=0 v(upb)={vdd}
+.tran 10p {tend} 0 20p
+
+* ---- phase 1: delay with 5 mV of overdrive, edges, currents ----
+* UP rises on the edges at 25 and 65 ns, falls on those at 45 and 85 ns
+.meas tran dr1 trig v(ck) val='vdd/2' rise=1 td=20n targ v(up) val='vdd/2' rise=1 td=20n
+.meas tran df1 trig v(ck) val='vdd/2' rise=1 td=40n targ v(up) val='vdd/2' fall=1 td=40n
+.meas tran dr2 trig v(ck) val='vdd/2' rise=1 td=60n targ v(up) val='vdd/2' rise=1 td=60n
+.meas tran df2 trig v(ck) val='vdd/2' rise=1 td=80n targ v(up) val='vdd/2' fall=1 td=80n
+.meas tran cmp_delay_rise_ns param='max(dr1,dr2)*1e9'
+.meas tran cmp_delay_fall_ns param='max(df1,df2)*1e9'
+.meas tran cmp_delay_ns param='max(cmp_delay_rise_ns,cmp_delay_fall_ns)'
+.meas tran ckr trig v(ck) val='0.1*vdd' rise=2 targ v(ck) val='0.9*vdd' rise=2
+.meas tran ckf trig v(ck) val='0.9*vdd' fall=2 targ v(ck) val='0.1*vdd' fall=2
+.meas tran clk_edge_ps param='max(ckr,ckf)*1e12'
+* five whole periods with UP toggling on every edge
+.meas tran icmp avg i(vicmp) from=20n to=120n
+.meas tran iclk avg i(viclk) from=20n to=120n
+.meas tran cmp_iq_ua param='icmp*1e6'
+.meas tran clkbuf_iq_ua param='iclk*1e6'
+
+* ---- phase 2: thresholds ----
+* rising VFB: UP falls; falling VFB: UP rises
+.meas tran tflip_up when v(up)='vdd/2' fall=1 td={tr0}
+.meas tran tflip_dn when v(up)='vdd/2' rise=1 td={tr0+trmp}
+.meas tran vth_up find par('v(fa2)-v(ra2)') when v(up)='vdd/2' fall=1 td={tr0}
+.meas tran vth_dn find par('v(fa2)-v(ra2)') when v(up)='vdd/2' rise=1 td={tr0+trmp}
+.meas tran offset_up_mv param='vth_up*1e3'
+.meas tran offset_dn_mv param='vth_dn*1e3'
+.meas tran offset_mv param='(vth_up+vth_dn)/2*1e3'
+* delay at the flip (overdrive below one ramp step): from the clock edge just before it
+.meas tran tck1 when v(ck)='vdd/2' rise=1
+.meas tran cmp_delay_flip_ns param='max(tflip_up-tck1-floor((tflip_up-tck1)/tper)*tper,tflip_dn-tck1-floor((tflip_dn-tck1)/tper)*tper)*1e9'
+.end
