@@ -5,9 +5,11 @@ cicldoripple cmp_offset bench: comparator offset, delay and current with its rea
 * driven from a slow ramp through 1 kohm, so that the kickback sees the macro's own impedances on
 * both inputs (design review R9). UP is loaded by the feed-forward branch ldo_ffwd, the
 * controller's input and the wire; CLK by the controller's clock input and the wire.
-* Phase 1 (0 to 135 ns): VFB at 0.885 V, VREF stepped to 0.880 / 0.890 V on each clock fall, so
-* that UP toggles on every rising edge with 5 mV of overdrive: cmp_delay_ns, and the currents of
-* a mode-1 toggle pattern (cmp_iq_ua, clkbuf_iq_ua), clk_edge_ps.
+* Phase 1 (0 to 135 ns): VFB at 0.885 V, VREF stepped to 0.877 / 0.893 V on each clock fall, so
+* that UP toggles on every rising edge with 8 mV of overdrive less the sample's offset (5 to
+* 10 mV at the offsets met): cmp_delay_ns, and the currents of a mode-1 toggle pattern
+* (cmp_iq_ua, clkbuf_iq_ua), clk_edge_ps. Each UP edge is looked for in its own clock period
+* only, so an edge that did not come fails its measure instead of timing a later one.
 * Phase 2 (from 160 ns): VREF = 0.9 V; VFB ramps from -15 mV to +15 mV about VREF in 1.5 us
 * (0.4 mV a clock) and back. The ramp source leads by the pin's R*C (1 kohm * 400.5 pF) so the pin
 * itself moves as a clean triangle. The decision flips once each way; at each flip the
@@ -20,6 +22,8 @@ cicldoripple cmp_offset bench: comparator offset, delay and current with its rea
 .param trmp=1.5u
 .param vspan=15m
 .param vcm0=0.9
+* phase 1 step on VREF either side of VFB
+.param vstep=8m
 .param taufb={1k*400.5p}
 .param slope={2*vspan/trmp}
 .param vlead={slope*taufb}
@@ -38,9 +42,9 @@ RCK cks ckin 50
 XCB vin_clk 0 ckin ck ldo_clkbuf
 
 * VREF: phase 1 steps (each on a clock fall), then 0.9 V; through 50 ohm onto C_ref
-VREFS refs 0 PWL(0 {vlo-5m} 15n {vlo-5m} 15.1n {vlo+5m} 35n {vlo+5m} 35.1n {vlo-5m}
-+ 55n {vlo-5m} 55.1n {vlo+5m} 75n {vlo+5m} 75.1n {vlo-5m} 95n {vlo-5m} 95.1n {vlo+5m}
-+ 115n {vlo+5m} 115.1n {vlo-5m} 135n {vlo-5m} 135.1n {vcm0})
+VREFS refs 0 PWL(0 {vlo-vstep} 15n {vlo-vstep} 15.1n {vlo+vstep} 35n {vlo+vstep} 35.1n {vlo-vstep}
++ 55n {vlo-vstep} 55.1n {vlo+vstep} 75n {vlo+vstep} 75.1n {vlo-vstep} 95n {vlo-vstep}
++ 95.1n {vlo+vstep} 115n {vlo+vstep} 115.1n {vlo-vstep} 135n {vlo-vstep} 135.1n {vcm0})
 RREF refs vref 50
 XCREF vref 0 cap_cmim w=30u l=30u m=30
 
@@ -77,14 +81,19 @@ CRA2 ra2 0 50f
 .ic v(up)=0 v(upb)={vdd}
 .tran 10p {tend} 0 20p
 
-* ---- phase 1: delay with 5 mV of overdrive, edges, currents ----
-* UP rises on the edges at 25 and 65 ns, falls on those at 45 and 85 ns
-.meas tran dr1 trig v(ck) val='vdd/2' rise=1 td=20n targ v(up) val='vdd/2' rise=1 td=20n
-.meas tran df1 trig v(ck) val='vdd/2' rise=1 td=40n targ v(up) val='vdd/2' fall=1 td=40n
-.meas tran dr2 trig v(ck) val='vdd/2' rise=1 td=60n targ v(up) val='vdd/2' rise=1 td=60n
-.meas tran df2 trig v(ck) val='vdd/2' rise=1 td=80n targ v(up) val='vdd/2' fall=1 td=80n
-.meas tran cmp_delay_rise_ns param='max(dr1,dr2)*1e9'
-.meas tran cmp_delay_fall_ns param='max(df1,df2)*1e9'
+* ---- phase 1: delay with 8 mV of overdrive, edges, currents ----
+* clock edges at the comparator (2nd to 5th: 25, 45, 65, 85 ns); UP rises after the 2nd and 4th,
+* falls after the 3rd and 5th, each within its own period
+.meas tran tc2 when v(ck)='vdd/2' rise=2
+.meas tran tc3 when v(ck)='vdd/2' rise=3
+.meas tran tc4 when v(ck)='vdd/2' rise=4
+.meas tran tc5 when v(ck)='vdd/2' rise=5
+.meas tran tur1 when v(up)='vdd/2' rise=1 from=25n to=45n
+.meas tran tuf1 when v(up)='vdd/2' fall=1 from=45n to=65n
+.meas tran tur2 when v(up)='vdd/2' rise=1 from=65n to=85n
+.meas tran tuf2 when v(up)='vdd/2' fall=1 from=85n to=105n
+.meas tran cmp_delay_rise_ns param='max(tur1-tc2,tur2-tc4)*1e9'
+.meas tran cmp_delay_fall_ns param='max(tuf1-tc3,tuf2-tc5)*1e9'
 .meas tran cmp_delay_ns param='max(cmp_delay_rise_ns,cmp_delay_fall_ns)'
 .meas tran ckr trig v(ck) val='0.1*vdd' rise=2 targ v(ck) val='0.9*vdd' rise=2
 .meas tran ckf trig v(ck) val='0.9*vdd' fall=2 targ v(ck) val='0.1*vdd' fall=2
