@@ -1,8 +1,13 @@
 # cicldoripple: digital LDO hard macro, IHP SG13G2.
 #   make typ      the whole regulator at the typical corner (load step 1.0 -> 1.2 mA)
-#   make test     everything CI runs: the builds, the project's own tests and `signoff run`
+#   make test     everything CI runs: the builds, the project's own tests and `signoff run` on
+#                 each configuration (the regulator's, then each drawn cell's)
 #   make corners  the same run as `make typ` at the slow and fast corners
 #   make mismatch the same run as `make typ` with fixed-seed mismatch (5 samples)
+#   make layout   draws the comparator and the feed-forward branch with Magic (build/layout/)
+#   make lvs      DRC, LVS, extraction and the extracted netlist's rows of each drawn cell
+#   make model    the loop model (model/ldo_loop.sv around the controller's RTL), built by Verilator
+#   make keeper-study  the model runs that chose the keeper (docs/design-notes.md)
 # Results: build/signoff/cicldoripple*/ (spec/table.md, spec/values.csv, each run's deck and log).
 
 SIGNOFF ?= signoff
@@ -10,11 +15,13 @@ CONFIG  := signoff/cicldoripple.toml
 PYTHON  ?= python3
 JOBS    ?= 8
 
-.PHONY: all typ test corners mismatch unit-tests signoff clean
+.PHONY: all typ test corners mismatch unit-tests signoff clean layout lvs model keeper-study
 
 all: rtl
 
 include mk/rtl.mk
+include mk/layout.mk
+include mk/model.mk
 
 typ: rtl
 	$(SIGNOFF) sim $(CONFIG) step --corner tt -j 1
@@ -26,12 +33,13 @@ mismatch: rtl
 	$(SIGNOFF) sim $(CONFIG) step --corner tt --samples 5 -j 5
 
 unit-tests:
+	tclsh tests/all.tcl
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -t .
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
-test: rtl unit-tests signoff
+test: rtl unit-tests signoff lvs
 
 clean:
 	rm -rf build

@@ -1,6 +1,8 @@
 cicldoripple cmp_offset bench: comparator offset, delay and current with its real load
 * Stimulus: VIN = {vdd}. CLK 50 MHz, 0 to {vdd} with 100 ps edges, through 50 ohm into ldo_clkbuf,
-* whose output clocks ldo_cmp. VREF = 0.9 V through 50 ohm with C_ref = 40.5 pF of cap_cmim on
+* whose comparator clock and select drive ldo_cmp. EV2 (the controller's enable of the second
+* evaluation, through 50 ohm) follows the keeper's pattern, two cycles of four, in phase 1 and is
+* high throughout phase 2, where both decisions are taken from the same ramp. VREF = 0.9 V through 50 ohm with C_ref = 40.5 pF of cap_cmim on
 * the pin, as in the macro. VFB is the macro's VOUT node: loaded by the output bank ldo_cap and
 * driven from a slow ramp through 1 kohm, so that the kickback sees the macro's own impedances on
 * both inputs (design review R9). UP is loaded by the feed-forward branch ldo_ffwd, the
@@ -11,7 +13,8 @@ cicldoripple cmp_offset bench: comparator offset, delay and current with its rea
 * (cmp_iq_ua, clkbuf_iq_ua), clk_edge_ps. Each UP edge is looked for in its own clock period
 * only, so an edge that did not come fails its measure instead of timing a later one.
 * Phase 2 (from 160 ns): VREF = 0.9 V; VFB ramps from -15 mV to +15 mV about VREF in 1.5 us
-* (0.4 mV a clock) and back. The ramp source leads by the pin's R*C (1 kohm * 400.5 pF) so the pin
+* (0.4 mV a clock) and back; offset2_diff_mv is the second evaluation's threshold (from UP2) minus
+* the first's, the systematic difference the keeper sees. The ramp source leads by the pin's R*C (1 kohm * 400.5 pF) so the pin
 * itself moves as a clean triangle. The decision flips once each way; at each flip the
 * cycle-averaged VFB - VREF at the pins (two-pole 5 ns filters, equal on both pins, so their lag
 * cancels between the two directions) gives the threshold. offset_mv is the mean of the two
@@ -39,7 +42,9 @@ VICLK vin vin_clk 0
 * clock: 50 MHz, 100 ps edges, through 50 ohm
 VCK cks 0 PULSE(0 {vdd} 5n 100p 100p 9.9n {tper})
 RCK cks ckin 50
-XCB vin_clk 0 ckin ck ldo_clkbuf
+VEVS evs 0 PWL(0 0 42n 0 42.1n {vdd} 82n {vdd} 82.1n 0 122n 0 122.1n {vdd})
+REV evs ev2 50
+XCB vin_clk 0 ckin ev2 ck ckc sel ldo_clkbuf
 
 * VREF: phase 1 steps (each on a clock fall), then 0.9 V; through 50 ohm onto C_ref
 VREFS refs 0 PWL(0 {vlo-vstep} 15n {vlo-vstep} 15.1n {vlo+vstep} 35n {vlo+vstep} 35.1n {vlo-vstep}
@@ -55,7 +60,7 @@ RFB fbs vfb 1k
 XCAP vfb 0 ldo_cap
 
 * device under test
-XCMP vin_cmp 0 ck vref vfb up upb ldo_cmp
+XCMP vin_cmp 0 ckc sel vref vfb up upb up2 ldo_cmp
 
 * UP load, the real next stage: the feed-forward branch (its VBP held at 0.4 V, its VOUT on
 * 0.9 V), the controller's input (5 fF) and the top level's wire estimate for up (10 fF)
@@ -63,6 +68,8 @@ XFF vin 0 vbp up vffo ldo_ffwd
 VBP vbp 0 0.4
 VFFO vffo 0 0.9
 CUP up 0 15f
+* UP2 load: the controller input and wire
+CUP2 up2 0 10f
 * clock load beside the comparator: the controller's clock input (5 fF) and the top level's wire
 * estimate for ck (15 fF)
 CCK ck 0 20f
@@ -78,7 +85,7 @@ RRA2 ra1 ra2 100k
 CRA2 ra2 0 50f
 
 * the latch starts from a known state: UP = 0
-.ic v(up)=0 v(upb)={vdd}
+.ic v(up)=0 v(upb)={vdd} v(up2)=0 v(xcmp.up2b)={vdd}
 .tran 10p {tend} 0 20p
 
 * ---- phase 1: delay with 8 mV of overdrive, edges, currents ----
@@ -98,9 +105,9 @@ CRA2 ra2 0 50f
 .meas tran ckr trig v(ck) val='0.1*vdd' rise=2 targ v(ck) val='0.9*vdd' rise=2
 .meas tran ckf trig v(ck) val='0.9*vdd' fall=2 targ v(ck) val='0.1*vdd' fall=2
 .meas tran clk_edge_ps param='max(ckr,ckf)*1e12'
-* five whole periods with UP toggling on every edge
-.meas tran icmp avg i(vicmp) from=20n to=120n
-.meas tran iclk avg i(viclk) from=20n to=120n
+* four whole periods with UP toggling on every edge, two of them with a second evaluation
+.meas tran icmp avg i(vicmp) from=45n to=125n
+.meas tran iclk avg i(viclk) from=45n to=125n
 .meas tran cmp_iq_ua param='icmp*1e6'
 .meas tran clkbuf_iq_ua param='iclk*1e6'
 
@@ -113,6 +120,9 @@ CRA2 ra2 0 50f
 .meas tran offset_up_mv param='vth_up*1e3'
 .meas tran offset_dn_mv param='vth_dn*1e3'
 .meas tran offset_mv param='(vth_up+vth_dn)/2*1e3'
+.meas tran vth2_up find par('v(fa2)-v(ra2)') when v(up2)='vdd/2' fall=1 td={tr0}
+.meas tran vth2_dn find par('v(fa2)-v(ra2)') when v(up2)='vdd/2' rise=1 td={tr0+trmp}
+.meas tran offset2_diff_mv param='((vth2_up+vth2_dn)/2-(vth_up+vth_dn)/2)*1e3'
 * delay at the flip (overdrive below one ramp step): from the clock edge just before it
 .meas tran tck1 when v(ck)='vdd/2' rise=1
 .meas tran cmp_delay_flip_ns param='max(tflip_up-tck1-floor((tflip_up-tck1)/tper)*tper,tflip_dn-tck1-floor((tflip_dn-tck1)/tper)*tper)*1e9'

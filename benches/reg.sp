@@ -1,25 +1,15 @@
 cicldoripple reg bench: the whole regulator at one steady load (param iload)
-* Stimulus (the specification, section 2): VIN = {vdd}; VREF 0.9 V through 50 ohm; CLK 50 MHz
-* through 50 ohm with 100 ps edges; a steady load current iload. RST_N is low for the first
-* 50 ns, in which the register loads INIT, then high. VOUT starts at VREF (.ic), the register at
-* the code that the sample's own unit current asks for: an operating point first reads Iu from a
-* probe unit on the macro's VBP, then INIT = round(iload/Iu - 1.5) (a strict mode-1 cycle supplies
-* k + 1.5 units), alterparam, reset and the transient (design review R4).
-* Window: 96 cycles to settle after release, then 64 measured (architecture, section 5).
-* Figures: lco_mode and the keeper/VBP checks from tools/lco.py (post script); ripple_mv,
-* vout_err_mv, ignd_ua from the measured window.
+* VIN = {vdd}; VREF 0.9 V and the 50 MHz clock through 50 ohm, 100 ps clock edges; load iload.
+* RST_N is low for 50 ns, in which the controller loads INIT and FINE_INIT, then high. VOUT starts
+* at VREF. The preset comes from the run's own operating point: probe cells on the macro's VBP give
+* the unit, the feed-forward branch, a quarter and a sixteenth, then INIT (units) and FINE_INIT (the
+* keeper's word) are chosen so that a mode-1 cycle supplies the load, with the word inside its range.
+* 96 cycles to settle, 64 measured; tools/lco.tcl counts the mode from the trace.
 .param iload=1m
 .param tper=20n
 .param trel=50n
 .param initcode=16
-* INIT bits from initcode (0..64)
-.param b6={floor(initcode/64)}
-.param b5={floor(initcode/32)-2*floor(initcode/64)}
-.param b4={floor(initcode/16)-2*floor(initcode/32)}
-.param b3={floor(initcode/8)-2*floor(initcode/16)}
-.param b2={floor(initcode/4)-2*floor(initcode/8)}
-.param b1={floor(initcode/2)-2*floor(initcode/4)}
-.param b0={initcode-2*floor(initcode/2)}
+.param ficode=8
 .include $ROOT/spice/ldo_ctrl.spice
 .include $ROOT/spice/cicldoripple.spice
 
@@ -30,70 +20,99 @@ VCLK clks 0 PULSE(0 {vdd} 0 100p 100p {tper/2-100p} {tper})
 RCLK clks clk 50
 VRST rstn 0 PWL(0 0 {trel} 0 {trel+100p} {vdd})
 VKEEP keep 0 {vdd}
-VI6 i6 0 {vdd*b6}
-VI5 i5 0 {vdd*b5}
-VI4 i4 0 {vdd*b4}
-VI3 i3 0 {vdd*b3}
-VI2 i2 0 {vdd*b2}
-VI1 i1 0 {vdd*b1}
-VI0 i0 0 {vdd*b0}
+* INIT and FINE_INIT bits
+VI6 i6 0 {vdd*floor(initcode/64)}
+VI5 i5 0 {vdd*(floor(initcode/32)-2*floor(initcode/64))}
+VI4 i4 0 {vdd*(floor(initcode/16)-2*floor(initcode/32))}
+VI3 i3 0 {vdd*(floor(initcode/8)-2*floor(initcode/16))}
+VI2 i2 0 {vdd*(floor(initcode/4)-2*floor(initcode/8))}
+VI1 i1 0 {vdd*(floor(initcode/2)-2*floor(initcode/4))}
+VI0 i0 0 {vdd*(initcode-2*floor(initcode/2))}
+VF4 fi4 0 {vdd*floor(ficode/16)}
+VF3 fi3 0 {vdd*(floor(ficode/8)-2*floor(ficode/16))}
+VF2 fi2 0 {vdd*(floor(ficode/4)-2*floor(ficode/8))}
+VF1 fi1 0 {vdd*(floor(ficode/2)-2*floor(ficode/4))}
+VF0 fi0 0 {vdd*(ficode-2*floor(ficode/2))}
 ILOAD vout 0 {iload}
-XDUT vin 0 vout vref clk rstn i6 i5 i4 i3 i2 i1 i0 keep cicldoripple
+XDUT vin 0 vout vref clk rstn i6 i5 i4 i3 i2 i1 i0 keep fi4 fi3 fi2 fi1 fi0 cicldoripple
 
-* probe unit for the operating point: the macro's VBP drives one more ldo_unit, fed from its own
-* supply so that it adds nothing to the macro's VIN current; its gate adds ~2 fF to VBP
+* probe cells on a buffered copy of the macro's VBP, on their own supply and 0.9 V drains: they
+* load nothing of the macro
+EVBP vbpc 0 xdut.vbp 0 1
 VINP vinp 0 {vdd}
-XIU vinp 0 xdut.vbp vinp viu ldo_unit
-VIU viu 0 0.9
-* parameters visible to the control section as node voltages
+XPU vinp 0 vbpc vinp pu ldo_unit
+XPF vinp 0 vbpc vinp pf ldo_ffwd
+XPQ vinp 0 vbpc vinp pq ldo_frac
+XPS vinp 0 vbpc vinp ps ldo_fine
+VPU pu 0 0.9
+VPF pf 0 0.9
+VPQ pq 0 0.9
+VPS ps 0 0.9
 VPIL pil 0 {iload}
-* time-step cap: 20 ps at 1 mA, where the ripple rows and the model's agreement are judged and
-* where the sub-ns skew between the aux branch and the register shows (design review R2);
-* 50 ps at the other loads (at tt, 1 mA: ripple 7.691 mV at 50 ps against 7.694 mV at 20 ps)
-.param tmaxp={(iload > 0.9m) && (iload < 1.1m) ? 20p : 50p}
-VPTM ptm 0 {tmaxp}
 
-.ic v(vout)=0.9 v(xdut.xcap.nz)=0.9 v(xdut.up)=0 v(xdut.upb)={vdd}
-.tran 0.5n 3.3u 0 20p
-.save v(vout) i(vin) i(viu) v(pil) v(ptm) v(vin) v(xdut.vbp) v(xdut.up) v(xdut.f0) v(xdut.f1)
-+ v(xdut.f2)
+.ic v(vout)=0.9 v(xdut.xcap.nz)=0.9 v(xdut.up)=0 v(xdut.upb)={vdd} v(xdut.up2)=0
++ v(xdut.xcmp.up2b)={vdd}
+.tran 0.5n 3.3u 0 1n
+.save v(vout) i(vin) i(vpu) i(vpf) i(vpq) i(vps) v(pil) v(vin) v(xdut.vbp) v(xdut.up) v(xdut.q0)
++ v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.f0) v(xdut.f1)
 
 .control
 set wr_singlescale
 set wr_vecnames
-* 1. operating point: the sample's own unit current and the INIT code it asks for
+* 1. operating point: the code-to-current table and the preset
 op
-let iu = i(viu)
+let iu = i(vpu)
+let iff = i(vpf)
+let iq = i(vpq)
+let is = i(vps)
 let il = v(pil)
 let vddv = v(vin)
 let vbp0 = v(xdut.vbp)
-* refuse a failed or unsettled operating point: Iu outside 10..200 uA or VBP at a rail
 if (iu < 10u) | (iu > 200u) | (vbp0 < 0.02) | (vbp0 > vddv - 0.05)
   echo "reg: operating point out of range: iu=$&iu vbp=$&vbp0"
   quit 1
 end
-let code = floor(il/iu - 1.5 + 0.5)
-if code < 0
-  let code = 0
+* a mode-1 cycle supplies k + 1/2 units and half the branch's current while switching, 0.967 of
+* its static current (ffwd_beta bench: dynamic beta 1.934-1.939 against 2.00); the word adds the
+* rest, nearest code of q quarters, a 1/8 (two sixteenths) and a 1/16
+let x = il - 0.5*iu - 0.5*0.967*iff
+let k = floor(x/iu - 0.72 + 0.5)
+if k < 0
+  let k = 0
 end
-if code > 64
-  let code = 64
+if k > 64
+  let k = 64
 end
-* keep the operating point's results as variables: vectors stay behind in the op plot
-set s_code = "$&code"
-set s_iu_ua = "$&iu"
+let rest = x - k*iu
+let best = 0
+let err = 1
+let c = 0
+while c < 24
+  let ic = floor(c/4)*iq + (floor(c/2) - 2*floor(c/4))*2*is + (c - 2*floor(c/2))*is
+  if abs(rest - ic) < err
+    let err = abs(rest - ic)
+    let best = c
+  end
+  let c = c + 1
+end
+set s_k = "$&k"
+set s_w = "$&best"
+set s_iu = "$&iu"
 set s_il = "$&il"
 set s_vdd = "$&vddv"
-let tm = v(ptm)
-set s_tmax = "$&tm"
-alterparam initcode = $s_code
+let ratio_q = iq/iu
+let ratio_s = is/iu
+let beta_static = iff/iu
+set s_rq = "$&ratio_q"
+set s_rs = "$&ratio_s"
+set s_bs = "$&beta_static"
+alterparam initcode = $s_k
+alterparam ficode = $s_w
 reset
-* 2. transient
-tran 0.5n 3.3u 0 $s_tmax
-* window: 96 cycles after the release edge at 60 ns, then 64 cycles
-let per = 20n
-let t0 = 60n + 96*per
-let t1 = t0 + 64*per
+* 2. transient: 96 cycles to settle after the release at 60 ns, then 64 measured
+tran 0.5n 3.3u 0 1n
+let t0 = 60n + 96*20n
+let t1 = t0 + 64*20n
 set s_t0 = "$&t0"
 set s_t1 = "$&t1"
 meas tran vavg AVG v(vout) from=$s_t0 to=$s_t1
@@ -103,20 +122,23 @@ meas tran ivin AVG i(vin) from=$s_t0 to=$s_t1
 let ripple_mv = (vmax - vmin)*1e3
 let vout_err_mv = (vavg - 0.9)*1e3
 let ignd_ua = (-ivin - $s_il)*1e6
-let iu_ua = $s_iu_ua*1e6
-echo "init_code = $s_code"
+let iu_ua = $s_iu*1e6
+echo "init_code = $s_k"
+echo "fine_init_code = $s_w"
 echo "iu_ua = $&iu_ua"
+echo "quarter_ratio = $s_rq"
+echo "sixteenth_ratio = $s_rs"
+echo "beta_static = $s_bs"
 echo "ripple_mv = $&ripple_mv"
 echo "vout_err_mv = $&vout_err_mv"
 echo "ignd_ua = $&ignd_ua"
-* trace for tools/lco.py: UP, VBP and the keeper's frac bits
+* trace for tools/lco.tcl: UP, VBP and the keeper's word (in sixteenths)
+let h = $s_vdd/2
 let up = v(xdut.up)
 let vbp = v(xdut.vbp)
-let f0 = v(xdut.f0)
-let f1 = v(xdut.f1)
-let f2 = v(xdut.f2)
+let word = 4*((v(xdut.q0) gt h) + (v(xdut.q1) gt h) + (v(xdut.q2) gt h) + (v(xdut.q3) gt h) + (v(xdut.q4) gt h)) + 2*(v(xdut.f1) gt h) + (v(xdut.f0) gt h)
 echo "t0=$s_t0 period=20e-9 cycles=64 vdd=$s_vdd" > lco.args
-linearize up vbp f0 f1 f2
-wrdata lco_trace.txt up vbp f0 f1 f2
+linearize up vbp word
+wrdata lco_trace.txt up vbp word
 .endc
 .end

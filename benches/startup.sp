@@ -1,6 +1,6 @@
 cicldoripple startup bench: from rest, VOUT from zero after reset
 * VIN, VREF and CLK come on at t = 0 (VIN and VREF rise in 20 ns; CLK through 50 ohm with 100 ps
-* edges); RST_N is released at trel = 2 us with INIT = 0, so the register starts with no unit on.
+* edges); RST_N is released at trel = 2 us with INIT = 0 and FINE_INIT = 0, as in use.
 * The 1 mA load is a 900 ohm resistor, which collapses toward 0 V with VOUT. No .ic: every node
 * starts from the zero-supply state.
 * Figures: settle_us = time from the release to the last entry of VOUT into VREF +/- 20 mV;
@@ -20,7 +20,7 @@ VCLK clks 0 PULSE(0 {vdd} 0 100p 100p {tper/2-100p} {tper})
 RCLK clks clk 50
 VRST rstn 0 PWL(0 0 {trel} 0 {trel+100p} {vdd})
 VKEEP keep 0 {vdd}
-XDUT vin 0 vout vref clk rstn 0 0 0 0 0 0 0 keep cicldoripple
+XDUT vin 0 vout vref clk rstn 0 0 0 0 0 0 0 keep 0 0 0 0 0 cicldoripple
 RLOAD vout 0 900
 VPTR ptr 0 {trel}
 VPTS pts 0 {tstop}

@@ -1,22 +1,19 @@
 cicldoripple step bench: load step 1.0 to 1.2 mA with 20 ns edges
-* Stimulus as the reg bench (VIN = {vdd}, VREF and CLK through 50 ohm, 100 ps clock edges, INIT
-* from the sample's own unit current by an operating point, VOUT starting at VREF). The load is
-* 1.0 mA until tstep, then rises to 1.2 mA in 20 ns. Figure: undershoot_mv = mean VOUT over the
-* 32 cycles before the step minus the lowest VOUT in the 1 us after it. Also printed: the keeper's
-* frac (quarter units on) before and after the step, and the mean VOUT after it.
+* VIN = {vdd}; VREF 0.9 V and the 50 MHz clock through 50 ohm, 100 ps clock edges; load as below.
+* RST_N is low for 50 ns, in which the controller loads INIT and FINE_INIT, then high. VOUT starts
+* at VREF. The preset comes from the run's own operating point: probe cells on the macro's VBP give
+* the unit, the feed-forward branch, a quarter and a sixteenth, then INIT (units) and FINE_INIT (the
+* keeper's word) are chosen so that a mode-1 cycle supplies the load, with the word inside its range.
+* The load is 1.0 mA until tstep (130 cycles after the release), then rises to 1.2 mA in 20 ns.
+* undershoot_mv: mean VOUT over the 32 cycles before the step minus the lowest VOUT in the 1 us
+* after it; the keeper's word is printed before and after.
 .param ilo=1.0m
 .param ihi=1.2m
+.param tstep=2.66u
 .param tper=20n
 .param trel=50n
-.param tstep=2.63u
 .param initcode=16
-.param b6={floor(initcode/64)}
-.param b5={floor(initcode/32)-2*floor(initcode/64)}
-.param b4={floor(initcode/16)-2*floor(initcode/32)}
-.param b3={floor(initcode/8)-2*floor(initcode/16)}
-.param b2={floor(initcode/4)-2*floor(initcode/8)}
-.param b1={floor(initcode/2)-2*floor(initcode/4)}
-.param b0={initcode-2*floor(initcode/2)}
+.param ficode=8
 .include $ROOT/spice/ldo_ctrl.spice
 .include $ROOT/spice/cicldoripple.spice
 
@@ -27,30 +24,49 @@ VCLK clks 0 PULSE(0 {vdd} 0 100p 100p {tper/2-100p} {tper})
 RCLK clks clk 50
 VRST rstn 0 PWL(0 0 {trel} 0 {trel+100p} {vdd})
 VKEEP keep 0 {vdd}
-VI6 i6 0 {vdd*b6}
-VI5 i5 0 {vdd*b5}
-VI4 i4 0 {vdd*b4}
-VI3 i3 0 {vdd*b3}
-VI2 i2 0 {vdd*b2}
-VI1 i1 0 {vdd*b1}
-VI0 i0 0 {vdd*b0}
+* INIT and FINE_INIT bits
+VI6 i6 0 {vdd*floor(initcode/64)}
+VI5 i5 0 {vdd*(floor(initcode/32)-2*floor(initcode/64))}
+VI4 i4 0 {vdd*(floor(initcode/16)-2*floor(initcode/32))}
+VI3 i3 0 {vdd*(floor(initcode/8)-2*floor(initcode/16))}
+VI2 i2 0 {vdd*(floor(initcode/4)-2*floor(initcode/8))}
+VI1 i1 0 {vdd*(floor(initcode/2)-2*floor(initcode/4))}
+VI0 i0 0 {vdd*(initcode-2*floor(initcode/2))}
+VF4 fi4 0 {vdd*floor(ficode/16)}
+VF3 fi3 0 {vdd*(floor(ficode/8)-2*floor(ficode/16))}
+VF2 fi2 0 {vdd*(floor(ficode/4)-2*floor(ficode/8))}
+VF1 fi1 0 {vdd*(floor(ficode/2)-2*floor(ficode/4))}
+VF0 fi0 0 {vdd*(ficode-2*floor(ficode/2))}
 ILOAD vout 0 PWL(0 {ilo} {tstep} {ilo} {tstep+20n} {ihi})
-XDUT vin 0 vout vref clk rstn i6 i5 i4 i3 i2 i1 i0 keep cicldoripple
+XDUT vin 0 vout vref clk rstn i6 i5 i4 i3 i2 i1 i0 keep fi4 fi3 fi2 fi1 fi0 cicldoripple
 
-* probe unit for the operating point (see the reg bench)
+* probe cells on a buffered copy of the macro's VBP, on their own supply and 0.9 V drains: they
+* load nothing of the macro
+EVBP vbpc 0 xdut.vbp 0 1
 VINP vinp 0 {vdd}
-XIU vinp 0 xdut.vbp vinp viu ldo_unit
-VIU viu 0 0.9
+XPU vinp 0 vbpc vinp pu ldo_unit
+XPF vinp 0 vbpc vinp pf ldo_ffwd
+XPQ vinp 0 vbpc vinp pq ldo_frac
+XPS vinp 0 vbpc vinp ps ldo_fine
+VPU pu 0 0.9
+VPF pf 0 0.9
+VPQ pq 0 0.9
+VPS ps 0 0.9
 VPIL pil 0 {ilo}
 
-.ic v(vout)=0.9 v(xdut.xcap.nz)=0.9 v(xdut.up)=0 v(xdut.upb)={vdd}
-.tran 0.5n 3.7u 0 50p
-.save v(vout) i(viu) v(pil) v(vin) v(xdut.vbp) v(xdut.f0) v(xdut.f1) v(xdut.f2)
+.ic v(vout)=0.9 v(xdut.xcap.nz)=0.9 v(xdut.up)=0 v(xdut.upb)={vdd} v(xdut.up2)=0
++ v(xdut.xcmp.up2b)={vdd}
+.tran 0.5n 3.7u 0 1n
+.save v(vout) i(vpu) i(vpf) i(vpq) i(vps) v(pil) v(vin) v(xdut.vbp) v(xdut.q0)
++ v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.f0) v(xdut.f1)
 
 .control
-* 1. operating point: the sample's own unit current and the INIT code for 1.0 mA
+* 1. operating point: the code-to-current table and the preset
 op
-let iu = i(viu)
+let iu = i(vpu)
+let iff = i(vpf)
+let iq = i(vpq)
+let is = i(vps)
 let il = v(pil)
 let vddv = v(vin)
 let vbp0 = v(xdut.vbp)
@@ -58,17 +74,46 @@ if (iu < 10u) | (iu > 200u) | (vbp0 < 0.02) | (vbp0 > vddv - 0.05)
   echo "step: operating point out of range: iu=$&iu vbp=$&vbp0"
   quit 1
 end
-let code = floor(il/iu - 1.5 + 0.5)
-if code < 0
-  let code = 0
+* a mode-1 cycle supplies k + 1/2 units and half the branch's current while switching, 0.967 of
+* its static current (ffwd_beta bench: dynamic beta 1.934-1.939 against 2.00); the word adds the
+* rest, nearest code of q quarters, a 1/8 (two sixteenths) and a 1/16
+let x = il - 0.5*iu - 0.5*0.967*iff
+let k = floor(x/iu - 0.72 + 0.5)
+if k < 0
+  let k = 0
 end
-set s_code = "$&code"
-set s_half = "$&vddv"
-alterparam initcode = $s_code
+if k > 64
+  let k = 64
+end
+let rest = x - k*iu
+let best = 0
+let err = 1
+let c = 0
+while c < 24
+  let ic = floor(c/4)*iq + (floor(c/2) - 2*floor(c/4))*2*is + (c - 2*floor(c/2))*is
+  if abs(rest - ic) < err
+    let err = abs(rest - ic)
+    let best = c
+  end
+  let c = c + 1
+end
+set s_k = "$&k"
+set s_w = "$&best"
+set s_iu = "$&iu"
+set s_il = "$&il"
+set s_vdd = "$&vddv"
+let ratio_q = iq/iu
+let ratio_s = is/iu
+let beta_static = iff/iu
+set s_rq = "$&ratio_q"
+set s_rs = "$&ratio_s"
+set s_bs = "$&beta_static"
+alterparam initcode = $s_k
+alterparam ficode = $s_w
 reset
-* 2. transient: settle at 1.0 mA, step at 2.63 us, watch 1 us after it
-tran 0.5n 3.7u 0 50p
-let ts = 2.63u
+* 2. transient: settle at 1.0 mA, step at tstep, watch 1 us after it
+tran 0.5n 3.7u 0 1n
+let ts = 2.66u
 let tb = ts - 32*20n
 let ta = ts + 1u
 let ta0 = ta - 640n
@@ -79,13 +124,14 @@ set s_ta0 = "$&ta0"
 meas tran vbefore AVG v(vout) from=$s_tb to=$s_ts
 meas tran vlow MIN v(vout) from=$s_ts to=$s_ta
 meas tran vafter AVG v(vout) from=$s_ta0 to=$s_ta
-let half = $s_half/2
-let fsum = (v(xdut.f0) gt half) + (v(xdut.f1) gt half) + (v(xdut.f2) gt half)
-meas tran frac_before FIND fsum AT=$s_tb
-meas tran frac_after FIND fsum AT=$s_ta
+let h = $s_vdd/2
+let word = 4*((v(xdut.q0) gt h) + (v(xdut.q1) gt h) + (v(xdut.q2) gt h) + (v(xdut.q3) gt h) + (v(xdut.q4) gt h)) + 2*(v(xdut.f1) gt h) + (v(xdut.f0) gt h)
+meas tran word_before FIND word AT=$s_tb
+meas tran word_after FIND word AT=$s_ta
 let undershoot_mv = (vbefore - vlow)*1e3
 let vafter_err_mv = (vafter - 0.9)*1e3
-echo "init_code = $s_code"
+echo "init_code = $s_k"
+echo "fine_init_code = $s_w"
 echo "undershoot_mv = $&undershoot_mv"
 echo "vafter_err_mv = $&vafter_err_mv"
 .endc

@@ -17,7 +17,7 @@ LOGIC_PY     ?= python3
 
 # The ports that d_cosim sees, in the order of Verilator's header (vlnggen's order). The instance
 # in spice/ldo_ctrl.spice relies on it: one input vector, then the outputs a, b, c in this order.
-RTL_PORTS    := VL_IN16(&din,10,0); VL_OUT(&dout_a,22,0); VL_OUT(&dout_b,21,0); VL_OUT(&dout_c,21,0);
+RTL_PORTS    := VL_IN(&din,16,0); VL_OUT(&dout_a,23,0); VL_OUT(&dout_b,23,0); VL_OUT(&dout_c,23,0);
 
 .PHONY: rtl logic-test logic-reset
 
@@ -38,9 +38,11 @@ $(RTL_SO): $(RTL_SRC) $(RTL_COSIM) mk/rtl.mk
 	    test "$$ports" = "$(RTL_PORTS) " || { rm -f $@; echo "rtl: unexpected d_cosim ports: $$ports"; exit 1; }
 
 # ---- Verilator bench against the reference model ----
+# the generator refuses stimulus that misses its aims, so nothing half-written is left behind
 $(LOGIC_DIR)/vectors.txt: rtl/ldo_ctrl_ref.py tests/logic/gen_vectors.py
 	mkdir -p $(LOGIC_DIR)
-	$(LOGIC_PY) -B tests/logic/gen_vectors.py $@
+	$(LOGIC_PY) -B tests/logic/gen_vectors.py $@.tmp
+	mv $@.tmp $@
 
 $(LOGIC_DIR)/obj/Vldo_ctrl: $(RTL_SRC) tests/logic/tb_ldo_ctrl.cpp
 	rm -rf $(LOGIC_DIR)/obj

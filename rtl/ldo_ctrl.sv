@@ -1,50 +1,34 @@
 // ldo_ctrl: the integrator of cicldoripple and its mode-1 keeper.
 //
-// Clocking (architecture, section 4; design review R1). The comparator decides on CLK rising and
-// its SR latch holds UP until the next rising edge. UP is captured on CLK falling, half a period
-// after the decision, and the register shifts on the next CLK rising from that captured bit: one
-// cycle behind the feed-forward branch, which UP drives directly. A change of UP at or just after
-// a rising edge therefore never reaches the register on that edge.
-//
-// Register. 64 thermometer flops, therm[k] = 1 for k < count, count = 0..64. A decision UP = 1
-// shifts a one in at the bottom (one more unit on), UP = 0 shifts a zero in at the top (one unit
-// off); the shifts saturate at 64 and at 0 by themselves.
-// Clock gating: in the architecture the register is clock-gated in 8-bit groups. Here each group
-// has an enable that is high only for the one group holding the bit that the next shift changes
-// (bit count for UP = 1, bit count-1 for UP = 0; no group at saturation); every group is enabled
-// during reset. The enables are written as per-group load enables; the integrated clock-gating
-// cells are put in by the flow, later.
-//
-// Reset. RST_N asserts asynchronously and is released synchronously through a two-flop
-// synchroniser (rst_i_n). The keeper and frac clear as soon as RST_N falls. The register has no
-// asynchronous clear: it loads INIT on every rising edge while rst_i_n is low (the clock runs
-// during reset, as the comparator needs it too), INIT = 0..64 units on, 65..127 read as 64.
-// INIT and KEEP are static straps; they are sampled on the clock without synchronisers.
-//
-// Mode-1 keeper (architecture, section 1.3; design review R4), from counters. One decision d[n]
-// per cycle, the captured UP, taken in on the rising edge that shifts the register.
-//   - Run length: the number of equal decisions ending at d[n], 1, 2 or 3 (= three or more).
-//     After reset the history reads as a long run of zeros (d_last = 0, run length 3).
-//   - Isolated repeat, flagged at d[n+1]: d[n-2] != d[n-1] == d[n] != d[n+1], i.e. a toggle that
-//     ends a run of exactly two.
-//   - Slewing: d[n] is the third or later of equal decisions (run reaches 3). A slewing decision is
-//     not counted and empties the window (freezing restarts the window, it does not pause it).
-//   - Hold-off: after a step the next 16 decisions are not counted and the window stays empty.
-//     The hold-off counts clock cycles, slewing or not.
-//   - Window: up to 16 consecutive counted decisions. It starts with the first counted decision
-//     after reset, after a slewing decision, after the hold-off, after KEEP = 0, or after the
-//     16th decision of the previous window (windows are back to back, not sliding).
-//   - Step: the counted decision that brings the window's isolated repeats to 3 steps frac by one
-//     quarter, mod 4: 000 -> 001 -> 011 -> 111 -> 000 (0..3 quarter units), and starts the hold-off.
-//   - KEEP = 0: frac goes to 0 on the next rising edge and no decision is counted.
-module ldo_ctrl (
+// UP is captured on CLK falling and shifts the 64-unit thermometer register on the next CLK
+// rising, one cycle behind the feed-forward branch that UP drives directly. The keeper is a slow
+// second integrator: a word in sixteenths of a unit that drives five quarter cells and two fine
+// cells. On two neighbouring cycles out of four the comparator decides a second time early in the
+// cycle (UP2); a second decision equal to the cycle's own warns that the cycle sits near a slip,
+// and the word steps away from that side; a slip steps it too. After ESC_SLIPS slips in a window
+// the keeper escapes: it steps the word up, wrapping, every ESC_EVERY cycles that saw a slip, until
+// ESC_OUT cycles in a row have none.
+module ldo_ctrl #(
+    parameter int HOLD      = 4,   // cycles after reset release before the keeper acts
+    parameter int WIN       = 16,  // slip window, cycles
+    parameter int ESC_SLIPS = 3,   // slips in a window that start the escape
+    parameter int ESC_EVERY = 4,   // cycles between escape steps
+    parameter int WORD_MAX  = 23,  // five quarters and three sixteenths
+    parameter int SLIP_STEP = 1,   // word step toward a slip
+    parameter int ESC_OUT   = 8,   // slip-free cycles that end the escape
+    parameter int EV_PERIOD = 4    // two neighbouring second evaluations every EV_PERIOD cycles
+) (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        up,
+    input  logic        up,         // first decision, held from CLK rising to the next
+    input  logic        up2,        // second decision, held from its evaluation to the next
     input  logic        keep,
-    input  logic [6:0]  init,
+    input  logic [6:0]  init,       // units on after reset, 0..64 (65..127 read as 64)
+    input  logic [4:0]  fine_init,  // keeper word after reset, 0..WORD_MAX (above reads as max)
     output logic [63:0] therm,
-    output logic [2:0]  frac
+    output logic [4:0]  quarter,    // quarter cells, thermometer
+    output logic [1:0]  fine,       // fine[0]: 1/16 cell, fine[1]: 1/8 cell
+    output logic        ev2         // second evaluation in the coming cycle
 );
 
   // ---- reset synchroniser: asynchronous assert, release on the second rising edge ----
@@ -52,79 +36,115 @@ module ldo_ctrl (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) rst_sync <= 2'b00;
     else        rst_sync <= {rst_sync[0], 1'b1};
-  // rst_i_n clears the keeper asynchronously and loads the register synchronously (see above).
   /* verilator lint_off SYNCASYNCNET */
   wire rst_i_n = rst_sync[1];
   /* verilator lint_on SYNCASYNCNET */
 
-  // ---- UP captured on the falling edge, while the comparator's latch holds it ----
-  logic up_q;
-  always_ff @(negedge clk) up_q <= up;
+  // ---- decisions captured on the falling edge, while the comparator's latches hold them ----
+  logic up_q, up2_q, ev_q;  // ev_q: this cycle had a second evaluation
+  logic [2:0] phase;
+  always_ff @(negedge clk or negedge rst_i_n)
+    if (!rst_i_n) begin
+      up_q  <= 1'b0;
+      up2_q <= 1'b0;
+      ev_q  <= 1'b0;
+      ev2   <= 1'b0;
+      phase <= 3'd0;
+    end else begin
+      up_q  <= up;
+      up2_q <= up2;
+      ev_q  <= ev2;
+      // two neighbouring cycles of EV_PERIOD, so that both half-cycles of mode 1 are seen
+      ev2   <= keep & (phase < 3'd2);
+      phase <= (phase == 3'(EV_PERIOD - 1)) ? 3'd0 : phase + 3'd1;
+    end
 
-  // ---- thermometer register ----
-  logic [63:0] init_th;  // INIT as a thermometer; 64..127 give all ones
+  // ---- thermometer register, clock-gated in 8-bit groups ----
+  logic [63:0] init_th;  // 64..127 give all ones
   always_comb
     for (int k = 0; k < 64; k++) init_th[k] = (init > 7'(k));
 
-  wire [65:0] ext = {1'b0, therm, 1'b1};  // ext[k+1] = therm[k]; therm[-1] = 1, therm[64] = 0
-  wire [63:0] nxt = up_q ? {therm[62:0], 1'b1}              // one more unit on
-                         : {1'b0, therm[63:1]};             // one unit off
+  wire [65:0] ext = {1'b0, therm, 1'b1};  // ext[k+1] = therm[k]
+  wire [63:0] nxt = up_q ? {therm[62:0], 1'b1} : {1'b0, therm[63:1]};
 
-  logic [7:0] grp_en;  // group g = therm[8g+7:8g]
+  // only the group holding the bit that the shift changes is clocked
+  logic [7:0] grp_en;
   always_comb
     for (int g = 0; g < 8; g++)
-      grp_en[g] = up_q ? (ext[8*g]     & ~ext[8*g + 8])     // bit count lies in group g
-                       : (ext[8*g + 1] & ~ext[8*g + 9]);    // bit count-1 lies in group g
+      grp_en[g] = up_q ? (ext[8*g]     & ~ext[8*g + 8])
+                       : (ext[8*g + 1] & ~ext[8*g + 9]);
 
-  // (the updates below are written with ?: rather than if, so that an unknown enable gives an
-  // unknown result in a four-state simulator instead of silently keeping the old value)
+  // ?: rather than if, so that an unknown enable gives an unknown result in a four-state simulator
   always_ff @(posedge clk)
     if (!rst_i_n) therm <= init_th;
     else
       for (int g = 0; g < 8; g++)
         therm[8*g +: 8] <= grp_en[g] ? nxt[8*g +: 8] : therm[8*g +: 8];
 
-  // ---- mode-1 keeper ----
-  // The run length of equal decisions ending at d_last (1, 2, or 3 = three or more) is held as
-  // two flags that are 0 for a long run, so that every keeper flop resets to 0:
-  //   one   = the run is 1 long (d_last was a toggle), upto2 = the run is at most 2 long.
-  logic       d_last;  // previous decision
-  logic       one;     // run == 1
-  logic       upto2;   // run <= 2
-  logic [3:0] win;     // decisions counted in the window so far, 0..15
-  logic [1:0] niso;    // isolated repeats in the window so far, 0..2
-  logic [4:0] hold;    // hold-off cycles left, 16..0
-  logic [2:0] frac_q;  // quarter units on, thermometer
+  // ---- keeper ----
+  logic [4:0] word;
+  logic [4:0] hold;      // hold-off cycles left
+  logic [3:0] wcount;    // cycles in the slip window
+  logic [1:0] nslip;     // slips in the window, saturating at 3
+  logic       escape;
+  logic [1:0] ecount;    // cycles to the next escape tick
+  logic       eslip;     // a slip since the last escape tick
+  logic [3:0] clean;     // slip-free cycles in a row, saturating
+  logic       d_last, d_last2;
 
-  wire       d       = up_q;
-  wire       toggle  = d ^ d_last;
-  wire       iso     = toggle & upto2 & ~one;             // a run of exactly two ends here
-  wire       slew    = ~toggle & ~one;                    // the run reaches three (or more)
-  wire       counted = keep & ~slew & (hold == 5'd0);
-  wire       step    = counted & iso & (niso == 2'd2);
-  wire       restart = ~counted | step | (win == 4'd15);  // the window empties after this decision
+  wire        active  = keep & (hold == 5'd0);
+  // a slip is a repeated decision; a third one in a row is slewing and is not counted
+  wire        slip    = (up_q == d_last) & (d_last != d_last2);
+  wire        warn    = ev_q & (up2_q == up_q);
+  wire        win_end = (wcount == 4'(WIN - 1));
+  wire [1:0]  nslip_n = (nslip == 2'd3) ? nslip : nslip + {1'b0, slip};
+  wire        esc_on  = active & ~escape & (nslip_n >= 2'(ESC_SLIPS));
+  wire        esc_off = escape & ~slip & (clean >= 4'(ESC_OUT - 1));
+  wire        esc_tick = escape & (ecount == 2'd0);
+  wire        esc_step = esc_tick & (eslip | slip);
 
-  always_ff @(posedge clk or negedge rst_i_n)
+  wire [4:0]  word_max = 5'(WORD_MAX);
+  // a warning, or outside the escape a slip, in a cycle decided UP asks for more current, in one
+  // decided DOWN for less; in the escape the word also steps up, wrapping, on its ticks
+  wire signed [6:0] delta = (warn ? 7'sd1 : 7'sd0)
+                          + ((slip && !escape) ? 7'(SLIP_STEP) : 7'sd0);
+  wire signed [6:0] word_s = $signed({2'b00, word});
+  wire signed [6:0] word_t = up_q ? word_s + delta : word_s - delta;
+  wire [4:0] word_c = (word_t < 7'sd0) ? 5'd0
+                    : (word_t > $signed({2'b00, word_max})) ? word_max : word_t[4:0];
+  wire [4:0] word_e = (word_c >= word_max) ? 5'd0 : word_c + 5'd1;
+  wire [4:0] word_n = !active ? word : (esc_step ? word_e : word_c);
+
+  wire [4:0] fine_init_c = (fine_init > word_max) ? word_max : fine_init;
+
+  always_ff @(posedge clk)
     if (!rst_i_n) begin
+      word   <= fine_init_c;
+      hold   <= 5'(HOLD);
+      wcount <= 4'd0;
+      nslip  <= 2'd0;
+      escape <= 1'b0;
+      ecount <= 2'd0;
+      eslip  <= 1'b0;
+      clean  <= 4'd0;
       d_last <= 1'b0;
-      one    <= 1'b0;
-      upto2  <= 1'b0;
-      win    <= 4'd0;
-      niso   <= 2'd0;
-      hold   <= 5'd0;
-      frac_q <= 3'b000;
+      d_last2 <= 1'b1;
     end else begin
-      d_last <= d;
-      one    <= toggle;
-      upto2  <= toggle | one;
-      hold   <= step ? 5'd16 : ((hold != 5'd0) ? hold - 5'd1 : 5'd0);
-      frac_q <= !keep ? 3'b000
-              : step  ? ((frac_q == 3'b111) ? 3'b000 : {frac_q[1:0], 1'b1})
-              : frac_q;
-      win    <= restart ? 4'd0 : win + 4'd1;
-      niso   <= restart ? 2'd0 : niso + {1'b0, iso};
+      d_last <= up_q;
+      d_last2 <= d_last;
+      hold   <= (hold != 5'd0) ? hold - 5'd1 : hold;
+      word   <= word_n;
+      // slip windows run back to back; one starts with each escape
+      wcount <= (!active || win_end || esc_on) ? 4'd0 : wcount + 4'd1;
+      nslip  <= (!active || win_end || esc_on) ? 2'd0 : nslip_n;
+      escape <= !active ? 1'b0 : (esc_on ? 1'b1 : (esc_off ? 1'b0 : escape));
+      ecount <= (!escape || esc_tick) ? 2'(ESC_EVERY - 1) : ecount - 2'd1;
+      eslip  <= (!escape || esc_tick) ? 1'b0 : (eslip | slip);
+      clean  <= slip ? 4'd0 : ((clean == 4'd15) ? clean : clean + 4'd1);
     end
 
-  assign frac = frac_q;
+  always_comb
+    for (int i = 0; i < 5; i++) quarter[i] = (word[4:2] > 3'(i));
+  assign fine = word[1:0];
 
 endmodule

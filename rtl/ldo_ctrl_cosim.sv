@@ -1,34 +1,34 @@
 // ldo_ctrl_cosim: ldo_ctrl packed for ngspice's d_cosim (built by vlnggen).
 //
-// din = {clk, rst_n, up, keep, init[6:0]}: din[10] = clk ... din[0] = init[0].
-// The outputs form one 67-bit vector {therm[63:0], frac[2:0]} (therm[63] first, frac[0] last),
-// cut into three ports because vlnggen's shim handles ports of at most 32 bits (it tests output
-// bits as `port & (1 << i)` on an int and cannot parse Verilator's wide-port declaration).
-// vlnggen lists ports in the order of Verilator's header, which groups ports by storage size
-// (8, 16, 32 bits) before declaration order; the three output ports are therefore all 17 to 32
-// bits wide, declared and named in order, and the build checks the header's order.
-// d_cosim takes each port's bits MSB first, so the instance lists
-// [therm63 ... therm0 frac2 frac1 frac0] = dout_a, dout_b, dout_c.
+// vlnggen takes one input vector and outputs of at most 32 bits each, and lists ports in the
+// order of Verilator's header, which sorts them by storage size before declaration order: all
+// three output ports are therefore 24 bits wide. d_cosim takes each port's bits MSB first.
 module ldo_ctrl_cosim (
-    input  logic [10:0] din,
-    output logic [22:0] dout_a,  // therm[63:41]
-    output logic [21:0] dout_b,  // therm[40:19]
-    output logic [21:0] dout_c   // {therm[18:0], frac[2:0]}
+    input  logic [16:0] din,     // {clk, rst_n, up, up2, keep, init[6:0], fine_init[4:0]}
+    output logic [23:0] dout_a,  // therm[63:40]
+    output logic [23:0] dout_b,  // therm[39:16]
+    output logic [23:0] dout_c   // {therm[15:0], quarter[4:0], fine[1:0], ev2}
 );
 
   logic [63:0] therm;
-  logic [2:0]  frac;
+  logic [4:0]  quarter;
+  logic [1:0]  fine;
+  logic        ev2;
 
   ldo_ctrl u_ctrl (
-      .clk  (din[10]),
-      .rst_n(din[9]),
-      .up   (din[8]),
-      .keep (din[7]),
-      .init (din[6:0]),
-      .therm(therm),
-      .frac (frac)
+      .clk      (din[16]),
+      .rst_n    (din[15]),
+      .up       (din[14]),
+      .up2      (din[13]),
+      .keep     (din[12]),
+      .init     (din[11:5]),
+      .fine_init(din[4:0]),
+      .therm    (therm),
+      .quarter  (quarter),
+      .fine     (fine),
+      .ev2      (ev2)
   );
 
-  assign {dout_a, dout_b, dout_c} = {therm, frac};
+  assign {dout_a, dout_b, dout_c} = {therm, quarter, fine, ev2};
 
 endmodule

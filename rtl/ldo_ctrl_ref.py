@@ -1,99 +1,165 @@
-"""Reference model of ldo_ctrl, one clock period at a time, written from its definition.
+"""Reference model of ldo_ctrl, one clock period at a time."""
 
-The register is an integer count of units on (the RTL is a shift register); the keeper keeps the
-decisions themselves and the counted decisions of the window as lists (the RTL keeps counters).
-
-One call of `cycle(rst_n, up, keep, init)` is one clock period, in this order:
-  1. the rising edge, with the inputs of the previous period;
-  2. the new period's RST_N, KEEP and INIT (RST_N = 0 resets the synchroniser and the keeper at
-     once: asynchronous assertion);
-  3. UP (any time before the falling edge);
-  4. the falling edge, which captures UP.
-It returns (therm, frac) as seen at the end of the period, as integers (bit k of therm is unit k).
-"""
-
-UNITS = 64      # thermometer units
-WINDOW = 16     # decisions in a keeper window
-ISO_STEP = 3    # isolated repeats in a window that step frac
-HOLD_OFF = 16   # decisions after a step that are not counted
-QUARTERS = 4    # frac steps mod 4: 0, 1, 2, 3 quarter units
+UNITS = 64
+HOLD = 4
+WIN = 16
+ESC_SLIPS = 3
+ESC_EVERY = 4
+WORD_MAX = 23
+SLIP_STEP = 1
+ESC_OUT = 8
+EV_PERIOD = 4
 
 
 class LdoCtrlRef:
-    def __init__(self, rst_n, up, keep, init):
-        # power-up: every flop at 0 (Verilator's start), which holds the synchroniser in reset
-        self.sync = [0, 0]             # reset synchroniser; internal reset is active while sync[1] = 0
-        self.count = 0                 # units on
-        self.up_q = 0                  # UP captured on the falling edge
-        self._keeper_reset()
-        self.inputs = (rst_n, up, keep, init)
-        self._apply(rst_n, up, keep, init)
+    """The register is a count of units on; the keeper keeps its window and its escape as lists.
 
-    def _keeper_reset(self):
-        self.hist = [0, 0, 0]          # before the first decision the history reads as a run of DOWN
-        self.window = []               # isolated-repeat flags of the decisions counted in the window
-        self.hold = 0                  # decisions left in the hold-off
-        self.quarters = 0              # frac, in quarter units
-        self.decisions = 0             # decisions since reset (for tests)
-        self.steps = []                # the decisions (1 = first after reset) that stepped frac
+    One call of `cycle` is one clock period: the rising edge with the previous period's RST_N,
+    KEEP, INIT and FINE_INIT (at power-up, those given here), then the new period's values of
+    those (RST_N = 0 asserts the reset at once), then UP and UP2, then the falling edge.
+    """
 
-    def _apply(self, rst_n, up, keep, init):
-        self.inputs = (rst_n, up, keep, init)
-        if not rst_n:                  # asynchronous assertion
+    def __init__(self, rst_n=0, keep=0, init=0, fine_init=0):
+        # power-up: every flop at 0, so the synchroniser holds the internal reset
+        self.sync = [0, 0]
+        self.levels = (rst_n, keep, init, fine_init)
+        self.count = 0
+        self.word = 0
+        self._clear_falling()
+        self._clear_keeper()
+        self.hold = 0
+        self.ev2_mid = 0
+
+        # what the stimulus reached, for the vector generator
+        self.slips = 0
+        self.warnings = 0
+        self.escapes = 0
+        self.escape_exits = 0
+        self.escape_steps = 0
+        self.wraps = 0
+        self.word_changes = []         # (decision, word) since the last release
+        self.escape_log = []           # (decision, 1 on / 0 off) since the last release
+        self.decision = 0              # decisions applied since the last release
+
+    def _clear_falling(self):
+        self.up_q = 0
+        self.up2_q = 0
+        self.ev_q = 0
+        self.ev2 = 0
+        self.phase = 0
+
+    def _clear_keeper(self):
+        self.window = []               # slip flags of the cycles in the slip window
+        self.escape = False
+        self.since_tick = []           # slip flags of the escape cycles since the last tick
+        self.clean = 0
+        self.last = [1, 0]             # the two last decisions, older first
+
+    def in_reset(self):
+        return self.sync[1] == 0
+
+    def cycle(self, rst_n, up, up2, keep, init, fine_init):
+        """One clock period; returns (count, word, ev2) at its end. The register and the word
+        do not move on the falling edge; ev2 before it is left in ev2_mid."""
+        self._rising()
+        self.levels = (rst_n, keep, init, fine_init)
+        if not rst_n:
             self.sync = [0, 0]
-            self._keeper_reset()
+        if self.in_reset():
+            self._clear_falling()
+        self.ev2_mid = self.ev2
+        if not self.in_reset():
+            self._falling(up, up2, keep)
+        return self.count, self.word, self.ev2
 
-    def _decide(self, d, keep):
-        """One keeper decision d (1 = UP)."""
-        h = self.hist
-        h.append(d)
-        del h[:-4]
-        # isolated repeat: d[n-2] != d[n-1] == d[n] != d[n+1], with d[n+1] the new decision
-        iso = h[0] != h[1] == h[2] != h[3]
-        # slewing: the new decision is the third (or later) of equal decisions
-        slew = h[1] == h[2] == h[3]
-        counted = keep and not slew and self.hold == 0
-        step = False
-        if counted:
-            self.window.append(iso)
-            if sum(self.window) >= ISO_STEP:
-                step = True
-                self.window = []
-            elif len(self.window) == WINDOW:
-                self.window = []
+    def _rising(self):
+        rst_n, keep, init, fine_init = self.levels
+        if self.in_reset():
+            self.count = min(init, UNITS)
+            self.word = min(fine_init, WORD_MAX)
+            self.hold = HOLD
+            self._clear_keeper()
+            self.word_changes = []
+            self.escape_log = []
+            self.decision = 0
         else:
-            self.window = []           # slewing, hold-off or KEEP = 0 empties the window
-        self.hold = HOLD_OFF if step else max(self.hold - 1, 0)
-        self.decisions += 1
-        if step:
-            self.steps.append(self.decisions)
-        if not keep:
-            self.quarters = 0
-        elif step:
-            self.quarters = (self.quarters + 1) % QUARTERS
-        return step
-
-    def cycle(self, rst_n, up, keep, init):
-        """One clock period; returns (therm, frac) at its end."""
-        edge_rst_n, _, edge_keep, edge_init = self.inputs
-        in_reset = self.sync[1] == 0
-        # 1. rising edge
-        if in_reset:
-            self.count = min(edge_init, UNITS)
-        else:
-            d = self.up_q
-            self.count = min(self.count + 1, UNITS) if d else max(self.count - 1, 0)
-            self._decide(d, edge_keep)
-        if edge_rst_n:
+            self._register()
+            self._keeper(keep)
+        if rst_n:
             self.sync = [1, self.sync[0]]
-        # 2., 3. the new period's inputs
-        self._apply(rst_n, up, keep, init)
-        # 4. falling edge
-        self.up_q = up
-        return self.therm(), self.frac()
 
+    def _falling(self, up, up2, keep):
+        self.up_q = up
+        self.up2_q = up2
+        self.ev_q = self.ev2
+        self.ev2 = int(bool(keep) and self.phase < 2)
+        self.phase = (self.phase + 1) % EV_PERIOD
+
+    def _register(self):
+        if self.up_q:
+            self.count = min(self.count + 1, UNITS)
+        else:
+            self.count = max(self.count - 1, 0)
+
+    def _keeper(self, keep):
+        d = self.up_q
+        self.decision += 1
+        active = bool(keep) and self.hold == 0
+        self.hold = max(self.hold - 1, 0)
+
+        # a repeat right after a toggle is a slip; a third equal decision is not
+        slip = d == self.last[1] != self.last[0]
+        self.last = [self.last[1], d]
+        warn = bool(self.ev_q) and self.up2_q == d
+        self.slips += slip
+        self.warnings += warn
+
+        # slip window, and entry into the escape
+        window = self.window + [slip]
+        esc_on = active and not self.escape and min(sum(window), 3) >= ESC_SLIPS
+        esc_off = self.escape and not slip and self.clean >= ESC_OUT - 1
+        if not active or len(window) == WIN or esc_on:
+            window = []
+
+        # escape ticks every ESC_EVERY escape cycles; a tick steps if the cycles since saw a slip
+        step = False
+        if self.escape:
+            self.since_tick.append(slip)
+            if len(self.since_tick) == ESC_EVERY:
+                step = any(self.since_tick)
+                self.since_tick = []
+        else:
+            self.since_tick = []
+
+        # the word steps away from a warning's side, and outside the escape toward a slip's side
+        delta = warn + (SLIP_STEP if slip and not self.escape else 0)
+        word = self.word + delta if d else self.word - delta
+        word = min(max(word, 0), WORD_MAX)
+        if step:
+            word = 0 if word == WORD_MAX else word + 1
+        if active:
+            if step:
+                self.escape_steps += 1
+                self.wraps += word == 0
+            if word != self.word:
+                self.word_changes.append((self.decision, word))
+            self.word = word
+
+        escape = False if not active else (True if esc_on else (False if esc_off else self.escape))
+        if escape != self.escape:
+            self.escape_log.append((self.decision, int(escape)))
+            self.escapes += escape
+            self.escape_exits += not escape
+        self.escape = escape
+        self.window = window
+        self.clean = 0 if slip else min(self.clean + 1, 15)
+
+    # outputs
     def therm(self):
         return (1 << self.count) - 1
 
-    def frac(self):
-        return (1 << self.quarters) - 1
+    def quarter(self):
+        return sum(1 << i for i in range(5) if self.word // 4 > i)
+
+    def fine(self):
+        return self.word % 4

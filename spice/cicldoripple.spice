@@ -1,29 +1,32 @@
-* cicldoripple: digital LDO macro, VIN 1.08-1.32 V to VOUT = VREF = 0.9 V, 0.1-2 mA, 50 MHz.
-* Top level (not a leaf cell): joins the leaf blocks of spice/ with 64 + 3 separate unit
-* instances (separate instances draw separate mismatch) and the estimated wire loads of the nets
-* between blocks, as the kit's cparasitic capacitors. The controller ldo_ctrl is the
-* SystemVerilog register run by d_cosim (spice/ldo_ctrl.spice).
-*
-* Estimated wire loads (first floorplan: array of 64 units in two rows of 32 beside the output
-* bank, controller at the array's end, comparator and bias beside it):
-*   t0..t63, f0..f2  controller to unit driver, ~150 um of Metal2 at ~0.1 fF/um: 15 fF each
-*   vbp              rail along both rows, ~700 um: 70 fF (plus the decap inside ldo_bias)
-*   up               comparator to aux drivers and controller, ~100 um: 10 fF
-*   ck               clock buffer to comparator and controller, ~150 um: 15 fF
-*   VOUT             output bus, ~1 mm of wide metal: 150 fF (small beside C_hf)
+* cicldoripple: digital LDO macro, VIN 1.08-1.32 V to VOUT = VREF = 0.9 V, 0.1-2 mA, 50 MHz
+* Top level: the leaf blocks, 64 + 8 separate cell instances (each draws its own mismatch) and
+* the estimated wire loads between blocks (kit cparasitic). Wire estimates, from a floorplan of
+* two rows of 32 units beside the bank, controller at the rows' end:
+*   t, q, f     controller to cell drivers, ~150 um of Metal2 at ~0.1 fF/um: 15 fF
+*   vbp         rail along both rows, ~700 um: 70 fF (beside the decap in ldo_bias)
+*   up, up2     comparator to branch and controller, ~100 um: 10 fF
+*   ck, ev2     clock buffer to controller, ~150 um: 15 fF; ckc, sel beside the comparator: 5 fF
+*   VOUT        output bus, ~1 mm of wide metal: 150 fF
 .subckt cicldoripple VIN VSS VOUT VREF CLK RST_N INIT6 INIT5 INIT4 INIT3 INIT2 INIT1 INIT0 KEEP
++ FI4 FI3 FI2 FI1 FI0
 * VREF decap equal to C_hf on VOUT, so that comparator kickback is common mode (design review R9)
 XCref VREF VSS cap_cmim w=30u l=30u m=30
-XCLK VIN VSS CLK ck ldo_clkbuf
+XCLK VIN VSS CLK ev2 ck ckc sel ldo_clkbuf
 XBIAS VIN VSS VREF vbp ldo_bias
-XCMP VIN VSS ck VREF VOUT up upb ldo_cmp
-XCTRL VIN VSS ck RST_N up KEEP INIT6 INIT5 INIT4 INIT3 INIT2 INIT1 INIT0
+XCMP VIN VSS ckc sel VREF VOUT up upb up2 ldo_cmp
+XCTRL VIN VSS ck RST_N up up2 KEEP INIT6 INIT5 INIT4 INIT3 INIT2 INIT1 INIT0 FI4 FI3 FI2 FI1 FI0
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
-+ f0 f1 f2 ldo_ctrl
++ q0 q1 q2 q3 q4 f0 f1 ev2 ldo_ctrl
 XFF VIN VSS vbp up VOUT ldo_ffwd
-XFR0 VIN VSS vbp f0 VOUT ldo_frac
-XFR1 VIN VSS vbp f1 VOUT ldo_frac
-XFR2 VIN VSS vbp f2 VOUT ldo_frac
+* the keeper's cells: five quarters, 1/16 and 1/8 (two sixteenths)
+XFR0 VIN VSS vbp q0 VOUT ldo_frac
+XFR1 VIN VSS vbp q1 VOUT ldo_frac
+XFR2 VIN VSS vbp q2 VOUT ldo_frac
+XFR3 VIN VSS vbp q3 VOUT ldo_frac
+XFR4 VIN VSS vbp q4 VOUT ldo_frac
+XFN0 VIN VSS vbp f0 VOUT ldo_fine
+XFN1A VIN VSS vbp f1 VOUT ldo_fine
+XFN1B VIN VSS vbp f1 VOUT ldo_fine
 XCAP VOUT VSS ldo_cap
 * 64 array units
 XU0 VIN VSS vbp t0 VOUT ldo_unit
@@ -95,9 +98,17 @@ XCWvbp vbp VSS cparasitic c=70f
 XCWup up VSS cparasitic c=10f
 XCWck ck VSS cparasitic c=15f
 XCWout VOUT VSS cparasitic c=150f
+XCWup2 up2 VSS cparasitic c=10f
+XCWckc ckc VSS cparasitic c=5f
+XCWsel sel VSS cparasitic c=5f
+XCWev2 ev2 VSS cparasitic c=15f
+XCWq0 q0 VSS cparasitic c=15f
+XCWq1 q1 VSS cparasitic c=15f
+XCWq2 q2 VSS cparasitic c=15f
+XCWq3 q3 VSS cparasitic c=15f
+XCWq4 q4 VSS cparasitic c=15f
 XCWf0 f0 VSS cparasitic c=15f
 XCWf1 f1 VSS cparasitic c=15f
-XCWf2 f2 VSS cparasitic c=15f
 XCWt0 t0 VSS cparasitic c=15f
 XCWt1 t1 VSS cparasitic c=15f
 XCWt2 t2 VSS cparasitic c=15f

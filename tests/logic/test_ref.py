@@ -1,9 +1,4 @@
-"""Known-answer test of the controller's reference model (rtl/ldo_ctrl_ref.py).
-
-Usage: python3 tests/logic/test_ref.py tests/cases/ldo_ctrl_known.txt
-Prints one line per case and `ref_failures = N`; exits non-zero on any failure or on a file that
-cannot be read. Also a unittest test case (the same cases), for unittest discovery.
-"""
+"""Known-answer test of the controller's reference model: prints `ref_failures = N`."""
 import os
 import sys
 import unittest
@@ -11,57 +6,84 @@ import unittest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "rtl"))
 from ldo_ctrl_ref import LdoCtrlRef  # noqa: E402
 
-
-def decisions(field):
-    out = []
-    for tok in field.split():
-        if tok == "-":
-            continue
-        pat, _, n = tok.partition("*")
-        if not pat or set(pat) - {"0", "1"}:
-            raise ValueError(f"bad decisions token {tok!r}")
-        out += [int(c) for c in pat] * (int(n) if n else 1)
-    return out
-
-
-def run_case(init, keep, seq):
-    m = LdoCtrlRef(0, 0, keep, init)
-    for _ in range(3):                          # reset held for three periods
-        m.cycle(0, 0, keep, init)
-    m.cycle(1, 0, keep, init)                   # release; the synchroniser takes two edges
-    m.cycle(1, 0, keep, init)
-    for d in seq + [0]:                         # each UP is decided at the next rising edge
-        therm, frac = m.cycle(1, d, keep, init)
-    # the trailing 0 is captured but not yet decided
-    return therm, frac, m.steps
-
-
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cases",
                      "ldo_ctrl_known.txt")
 
 
+def decisions(field):
+    out = []
+    for token in field.split():
+        pattern, _, n = token.partition("*")
+        if not pattern or set(pattern) - {"0", "1"}:
+            raise ValueError(f"bad decisions token {token!r}")
+        out += [int(c) for c in pattern] * (int(n) if n else 1)
+    return out
+
+
+def second_decisions(field, ups):
+    if field == "~":
+        return [1 - d for d in ups]
+    if field == "=":
+        return list(ups)
+    out = decisions(field)
+    if len(out) != len(ups):
+        raise ValueError(f"{len(out)} second decisions against {len(ups)} decisions")
+    return out
+
+
+def run_case(init, fine_init, keep, ups, up2s):
+    m = LdoCtrlRef(0, keep, init, fine_init)
+    for _ in range(3):
+        m.cycle(0, 0, 0, keep, init, fine_init)
+    for _ in range(2):                          # the synchroniser releases on the next edge
+        m.cycle(1, 0, 0, keep, init, fine_init)
+    if m.sync != [1, 0]:
+        raise RuntimeError("the synchroniser is not one edge from release")
+    for up, up2 in zip(ups, up2s):
+        m.cycle(1, up, up2, keep, init, fine_init)
+    m.cycle(1, 0, 0, keep, init, fine_init)     # applies the last decision
+    return m
+
+
+def parse_changes(field):
+    if field == "-":
+        return []
+    return [tuple(int(x) for x in item.split(":")) for item in field.split()]
+
+
+def parse_escape(field):
+    if field == "-":
+        return []
+    log = []
+    for span in field.split():
+        on, _, off = span.partition("-")
+        log.append((int(on), 1))
+        if off:
+            log.append((int(off), 0))
+    return log
+
+
 def check(path, out=print):
     """Runs every case in `path`; returns (cases, failures)."""
-    cases = 0
-    failures = 0
+    cases = failures = 0
     with open(path) as f:
         for line in f:
             line = line.split("#", 1)[0].strip()
             if not line:
                 continue
-            name, init, keep, seq, count, frac, steps = [x.strip() for x in line.split("|")]
-            seq = decisions(seq)
-            exp_steps = [] if steps == "-" else [int(x) for x in steps.split(",")]
-            therm, got_frac, got_steps = run_case(int(init), int(keep), seq)
-            got_count = bin(therm).count("1")
-            if therm != (1 << got_count) - 1:
-                got_count = -1                      # not a thermometer
-            ok = (got_count == int(count) and format(got_frac, "03b") == frac
-                  and got_steps == exp_steps)
+            fields = [x.strip() for x in line.split("|")]
+            if len(fields) != 10:
+                raise ValueError(f"bad case line: {line}")
+            name, init, fine, keep, up, up2, count, word, changes, escape = fields
+            ups = decisions(up)
+            m = run_case(int(init), int(fine), int(keep), ups, second_decisions(up2, ups))
+            got = (m.count, m.word, m.word_changes, m.escape_log)
+            expected = (int(count), int(word), parse_changes(changes), parse_escape(escape))
+            ok = got == expected
             cases += 1
             failures += not ok
-            out(f"{'ok  ' if ok else 'FAIL'} {name}: count {got_count} (expected {count}), "
-                f"frac {got_frac:03b} ({frac}), steps {got_steps} ({exp_steps})")
+            out(f"{'ok  ' if ok else 'FAIL'} {name}: count {m.count} ({count}), word {m.word} "
+                f"({word}), changes {m.word_changes}, escape {m.escape_log}")
     return cases, failures
 
 
