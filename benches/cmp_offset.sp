@@ -86,7 +86,7 @@ CRA2 ra2 0 50f
 
 * the latch starts from a known state: UP = 0
 .ic v(up)=0 v(upb)={vdd} v(up2)=0 v(xcmp.up2b)={vdd}
-.tran 10p {tend} 0 20p
+.tran 10p {tend} 0 50p
 
 * ---- phase 1: delay with 8 mV of overdrive, edges, currents ----
 * clock edges at the comparator (2nd to 5th: 25, 45, 65, 85 ns); UP rises after the 2nd and 4th,

@@ -25,7 +25,7 @@ RLOAD vout 0 900
 VPTR ptr 0 {trel}
 VPTS pts 0 {tstop}
 
-.tran 1n {tstop} 0 50p uic
+.tran 1n {tstop} 0 1n uic
 .save v(vout) v(xdut.vbp) v(ptr) v(pts)
 
 .control

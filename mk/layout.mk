@@ -5,7 +5,7 @@
 #   make lvs          signoff run on each drawn cell's configuration, signoff/CELL.toml: DRC, LVS,
 #                     extraction and its rows on the extracted netlist (lvs-CELL runs one, and
 #                     make -k goes on past a cell that fails)
-#   make layout-png   doc/ldo_ffwd_layout.png from the drawn feed-forward branch
+#   make layout-png   doc/ldo_ffwd_layout.png and doc/ldo_cmp_layout.png from the drawn cells
 
 _layout_saved_goal := $(.DEFAULT_GOAL)
 
@@ -36,7 +36,8 @@ $(LAYOUT_CELLS:%=lvs-%): lvs-%: layout-%
 	@test -f signoff/$*.toml || { echo "lvs: signoff/$*.toml does not exist, so $* is not checked"; exit 1; }
 	$(SIGNOFF) run signoff/$*.toml -j $(JOBS)
 
-layout-png: layout-ldo_ffwd
+layout-png: layout-ldo_ffwd layout-ldo_cmp
 	$(KLAYOUT) -zz -r tools/layout_png.py -rd gds=$(LAYOUT_DIR)/ldo_ffwd.gds -rd png=doc/ldo_ffwd_layout.png
+	$(KLAYOUT) -zz -r tools/cmp_png.py -rd gds=$(LAYOUT_DIR)/ldo_cmp.gds -rd png=doc/ldo_cmp_layout.png
 
 .DEFAULT_GOAL := $(_layout_saved_goal)
