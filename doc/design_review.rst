@@ -1,0 +1,152 @@
+Design review
+=============
+
+The design review of the plan found the cases below. Each row gives the failing case, its
+severity, the fix (or the reason for none) and the test or run that covers it. Severity:
+**high** breaks a binding row, **medium** breaks a budget or a measurement, **low** costs margin.
+Status: **in place** means the test runs in CI, **recorded** means it was run once outside CI
+and its figures are in the design notes, **open** means it is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, status
+   * - R1
+     - UP races the routed register at ff_cold (3-unit steps)
+     - high
+     - UP captured on CLK falling, shifted on the next CLK rising
+     - logic bench runs an early and a late UP copy (``r1_early_late_diff = 0``), in place;
+       ``flow_hold`` with ``up`` constrained and ``reg`` with the routed clock latency, open
+   * - R2
+     - register and branch switch 0.7 ns apart; the glitch lifts ripple
+     - medium
+     - C_hf of 40 pF straight on VOUT
+     - ``reg`` ripple at every corner, in place; the 20 ps time-step comparison at ff_cold
+       1 mA, open; ``model_agree``, open
+   * - R3
+     - Iu too high for strict mode 1 at 0.1 mA; a median hides slips
+     - high
+     - Iu window 45-64 uA; ``lco_mode`` counts every slip
+     - counter case ``mix_2_3`` reads 89/79, in place
+   * - R4
+     - ``reg`` measures before the loop settles
+     - high
+     - preset from the run's own operating point (units and keeper word), 150 cycles of settle;
+       the counter prints the keeper's steps instead of refusing the window
+     - ``reg`` prints ``keeper_steps`` at every load and corner, in place
+   * - R5
+     - output conductance misjudged at ss_hot
+     - medium
+     - ``unit`` prints dI/dVOUT; the loop model uses it
+     - ``unit`` at three corners feeds ``model/keeper_study.tcl``, recorded; ``model_agree``, open
+   * - R6
+     - branch gate charge kicks VBP, dynamic beta falls
+     - medium
+     - 27 pF on VBP and the branch's own RC rail
+     - ``ffwd_beta`` prints ``beta_dyn`` 1.93-1.94, in place; dynamic beta inside ``reg``, open
+   * - R7
+     - controller power seven times its budget
+     - medium
+     - clock gating in 8-bit groups
+     - flow power beside ``ignd_ua``, open (no flow yet)
+   * - R8
+     - a 4 uA comparator cannot reach the offset
+     - high
+     - larger devices, comparator budget 20 uA a decision
+     - ``cmp_offset`` prints ``cmp_iq_ua`` with the second evaluations; ``reg`` prints
+       ``ignd_ua``, in place
+   * - R9
+     - kickback through unequal impedances becomes offset
+     - medium
+     - C_ref equal to C_hf
+     - ``cmp_offset`` with the macro's own source impedances, in place; stiff sources beside it,
+       open
+   * - R10
+     - the start-up band is eaten in steady state
+     - medium
+     - steady peak budget 15 mV
+     - ``startup`` prints ``dev_last2us_mv`` and refuses a run outside the band, in place
+   * - R11
+     - VBP settling from rest is unbudgeted
+     - medium
+     - ``startup`` from rest; VBP drift checked
+     - ``startup`` from rest, ``tools/lco.tcl`` refuses a VBP drift over 1 mV, in place
+   * - R12
+     - no room to settle inside the CI budget
+     - high
+     - simulator options (KLU, default tolerances) with the same decisions; ``mean`` bench for the
+       mismatch runs
+     - CI prints cores and wall time; bench times in the design notes, recorded
+   * - R13
+     - the lead is too low at ff_cold (z = 1.2)
+     - high
+     - R_z 130 ohm, z = 1.9 at ff_cold
+     - ``lco_mode`` at the four loads at every corner, in place
+   * - R14
+     - the keeper's word cannot cover its range
+     - high
+     - five quarter cells, a 1/8 and a 1/16 cell: 0 to 1.44 Iu in sixteenths
+     - logic bench cases ``word_floor``, ``word_ceiling``; ``reg`` prints the cells' ratios,
+       in place
+   * - R15
+     - the toggle term of ``lco_mode`` was off by two
+     - high
+     - (N - 1)/toggles
+     - counter cases ``slip_first_*`` and ``slip_last_*`` read 63/62, in place
+   * - R16
+     - ripple and its agreement row depend on slips
+     - medium
+     - the agreement over slip-free stretches
+     - ``model_agree``, open
+   * - R17
+     - warnings alone leave some slipping states
+     - high
+     - slip steps and an escape that scans the word
+     - ``model/keeper_study.tcl`` from a word of 0 and after load changes, recorded;
+       the transistor run from FINE_INIT = 0, open
+   * - R18
+     - a pulse on the shared clock would shift the register
+     - high
+     - the comparator's own clock (CKC) and select (SEL); the controller keeps CLK
+     - logic bench case ``up2_pulses``, in place
+   * - R19
+     - no CI room for the extra evaluations
+     - high
+     - see R12; ``mean`` may run without second evaluations if the model allows
+     - seconds a cycle in the design notes, recorded
+   * - R20
+     - the band formulas do not hold at every corner
+     - medium
+     - tph chosen on the model at every corner; tph from an RC that follows R_z C
+     - ``model/keeper_study.tcl`` phase table, recorded; the noise estimate from ``.noise``, open
+   * - C1
+     - keeper locked high after a drop from 2 mA to 0.1 mA
+     - high
+     - the word is directional (warnings and slips step it both ways)
+     - logic bench case ``load_drop`` (word 20 to 5 in 34 cycles), in place; the model's drop,
+       recorded; the transistor run, open
+   * - C2
+     - the quarter keeper cannot reach strict mode 1
+     - high
+     - the position-warning keeper, chosen on the model first
+     - ``model/keeper_study.tcl``, recorded; ``lco_mode`` rows, in place
+   * - C3
+     - ``lco_mode`` ignored slips at the window's ends
+     - high
+     - the larger of the two terms
+     - counter cases ``hold_last_24`` and ``end_0101100``, in place
+   * - C4
+     - the agreement row passed a model that understates ripple
+     - medium
+     - ``ripple_diff_mv`` is an absolute value
+     - ``model_agree``, open
+   * - C5
+     - the start-up row passed when VOUT left the band for good
+     - high
+     - ``startup`` refuses a run outside the band in its last 2 us, 10 us after release
+     - ``startup``, in place

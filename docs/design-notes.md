@@ -28,6 +28,86 @@ the schematic.
   mismatch moves the r_o-set first-stage gain. Fix: 27 pF on VBP plus the zero of the aux rail;
   the worst of five samples is 65.5 deg.
 
+## The loop model and the keeper
+
+The model (`model/ldo_loop.sv`) integrates the output bank (C_hf, R_z, C_main) in 50 ps steps
+around the controller's own RTL, with each cell's current Iu + gu (VREF - VOUT), the branch at its
+dynamic beta, the comparator's delay, noise, and the second evaluation's threshold. Figures in this
+section are from the model unless a bench is named.
+
+- **The first cut's quarter keeper could not hold mode 1.** An earlier version of the model, built
+  around the first cut's controller, gave 5 to 6 slips in 64 cycles at tt 0.1, 0.5 and 1 mA, none
+  at 2 mA, and `000111` bursts at ff_cold (11 to 42 slips). The first cut's `reg` on transistors
+  gave 8 slips at tt 0.5 mA (the same pattern, period 20 cycles) but none at 1 mA, so the model
+  matched the kind of failure, not every count. Cause: a residual current of up to Iu/8 against a
+  window that tolerates about Iu/500 at ff_cold. Fix: the position-warning keeper below.
+- **Warnings on two cycles of four were too slow to catch a preset error of 3/16 Iu.** The cycle
+  slipped before the word had moved, and a slip puts the cycle on the other side of the window,
+  so the warnings that follow cancel those before it. Fix: a slip also steps the word toward it
+  (a repeated UP asks for more current); a run of three or more equal decisions is slewing and
+  does not count.
+- **An escape that ignored the warnings could not hold mode 1 once it found it.** Started by the
+  slips of the start-up itself, it stayed on, and the cycle drifted out again. Fix: warnings act in
+  the escape too, and it ends after 8 slip-free cycles. It still breaks the light-load state where
+  the register saturates at 0 and UP runs `100100`, which the warnings hold at a second balance.
+- **A proportional kick (one more step of the cells for 2 to 8 cycles after a warning) made it
+  worse** (4 to 40 windows of 648 slipping against 1), and so did enabling the second evaluation on
+  two cycles of six or eight (32 and 85 of 648) and a finer word of 1/32 Iu over a shorter range
+  (171 of 648). The keeper keeps two cycles of four and steps of 1/16 Iu.
+- **The early second evaluation leaned 1.8 to 3.7 mV toward the opposite of the cycle's own
+  decision** (`cmp_offset`, schematic, tt and ss_hot), which in the model left 35 of 216 windows
+  slipping with the clock buffer's first timing (second evaluation at 6.1, 8.1, 4.8 ns at tt,
+  ss_hot, ff_cold; 1 of 216 at the present 4.4, 6.2, 3.3 ns). Cause: OA and OB drove the latches directly, and their load followed the state the
+  latches held; XA and XB, precharged only through the latch, kept part of the first decision
+  for the 1.2 to 1.9 ns gap. Fix: an inverter buffer on each output and XA/XB precharge switches;
+  the lean is now under 0.2 mV and the first evaluation's own hysteresis under 0.25 mV.
+
+The runs behind the choice are `make keeper-study` (`model/keeper_study.tcl`): each corner's
+Iu and dI/dVOUT from `unit`, the comparator's delay and second-evaluation threshold from
+`cmp_offset`, and the clock buffer's second-evaluation time, all on the schematic. A window
+counts when it holds any slip; presets are the benches' own, off by -1, 0 and +1 sixteenth, with
+six noise seeds (0.25 mV rms, an estimate: ngspice's devices are silent in transient).
+
+`make keeper-study`, with the corner parameters of this commit, printed:
+
+```
+holding (windows with a slip, of 72 a corner):
+  ideal comparator, no noise: tt 0/72 ss_hot 0/72 ff_cold 0/72  (total 0/216)
+  noise 0.25 mV, no pull: tt 0/72 ss_hot 0/72 ff_cold 0/72  (total 0/216)
+  noise, dvos2 -0.85 mV: tt 1/72 ss_hot 3/72 ff_cold 17/72  (total 21/216)
+  noise, dvos2 +0.85 mV: tt 0/72 ss_hot 3/72 ff_cold 7/72  (total 10/216)
+  as measured (cmp_offset): tt 0/72 ss_hot 0/72 ff_cold 0/72  (total 0/216)
+  as measured, pull 1.8 mV (no XA/XB precharge, no buffers): tt 0/72 ss_hot 0/72 ff_cold 1/72  (total 1/216)
+second evaluation's phase, as measured otherwise (windows with a slip):
+  tph 3500 ps: tt 0/72 ss_hot 0/72 ff_cold 0/72  (total 0/216)
+  tph 4500 ps: tt 0/72 ss_hot 0/72 ff_cold 1/72  (total 1/216)
+  tph 5500 ps: tt 0/72 ss_hot 0/72 ff_cold 1/72  (total 1/216)
+  tph 6500 ps: tt 0/72 ss_hot 0/72 ff_cold 1/72  (total 1/216)
+acquisition (windows with a slip after 500 cycles):
+  tt: from word 0 0/12, 2 to 0.1 mA 0/3, 0.1 to 2 mA 0/3, 1.2 to 1 mA 2/3, 1 to 1.2 mA 0/3
+  ss_hot: from word 0 2/12, 2 to 0.1 mA 3/3, 0.1 to 2 mA 0/3, 1.2 to 1 mA 0/3, 1 to 1.2 mA 0/3
+  ff_cold: from word 0 0/12, 2 to 0.1 mA 0/3, 0.1 to 2 mA 0/3, 1.2 to 1 mA 0/3, 1 to 1.2 mA 0/3
+```
+
+The measured comparator holds every window. A systematic difference of 0.85 mV between the two
+evaluations would let 10 to 21 of 216 slip, mostly at ff_cold, where the units' output
+conductance absorbs almost nothing. From a word of 0 the keeper finds mode 1 within 500 cycles
+in 34 of 36 starts; after a drop from 2 to 0.1 mA at ss_hot it still slips in 3 of 3, which
+stays open (the transistor runs of both are listed in `signoff/pending`).
+
+## Second evaluation: clock buffer and ground current
+
+- **The first clock buffer with three RC stages drew 28 uA** (against 4 uA before). Cause: each
+  stage's 96 fF cmim charged every cycle, and the inverters after the slow RC edges conducted
+  through. Fix: the comparator clock is CLK with a short precharge gap on enabled cycles (two RC
+  stages, not three), 10 fF stages with long rppd, narrow long-channel inverters, and the chain
+  clocked only on enabled cycles (CLK AND EV2): 8.2 uA at tt with two cycles of four enabled.
+  Gating the chain also cut the transient's time points per cycle.
+- **The whole regulator drew 53.3 uA at tt, 1 mA** (`reg`, schematic) with the second evaluations,
+  against the 50 uA row. Fix: the bias replica at 1/16 of a unit with R_ref twice as long
+  (4.8 uA from 8.1 uA; `stability` nominal at ff_cold now 62.4 deg), and input devices of
+  8.4 um2 in place of 12 um2 (3.6 uA less).
+
 ## Controller
 
 Figures from `make logic-test` and `make logic-reset`.
@@ -53,6 +133,22 @@ Figures from `make logic-test` and `make logic-reset`.
   from the operating point stay behind in the operating point's plot, so `alterparam` got an empty
   value. Fix: the results are kept as control-language variables (`set`); a run at tt, 1 mA, that
   printed `v(xdut.t16)` 45 ns into the transient showed INIT = 17 loaded.
+
+- **The first cut's `reg` took 7 to 18 minutes a run** (2.6 to 6.6 s a simulated cycle, the
+  machine loaded). Fix: KLU and ngspice's default tolerances with gear, and a 1 ns step cap in
+  place of 20-50 ps. At tt, 0.5 and 1 mA, the first cut's circuit gave the same 64 decisions,
+  ripple within 0.03 mV and mean within 0.03 mV of the old settings, in 204 s and 196 s against
+  642 s and 1092 s (runs side by side, so the factors are rough). A larger `chgtol` was 1.8 times
+  faster again but moved the slips by a cycle, and 1e-13 later stopped with "timestep too small"
+  on the new circuit: not kept.
+- **The regulator with the second evaluations costs 2.6 s a cycle at tt** (`mean`, 96 cycles,
+  258 s), 260 time points a cycle against 148 before: the comparator clock's gap and the delay
+  chain's edges. The `mean` bench judges 16 cycles after 24 (the model puts such a mean within
+  3 mV of a 64-cycle one, against the 20 mV row; without second evaluations it moved up to
+  2.9 mV, so they stay on), and `reg` settles 96 cycles (the model: no window slips at 96).
+- **A bench's own VFB through 50 ohm without the bank gave wrong decisions** (a clock-buffer bench
+  written outside the project). Cause: the kickback on an unloaded pin. Fix: the bank's 40 pF on
+  the pin, as in the macro.
 
 ## Comparator and clock buffer
 
@@ -83,3 +179,26 @@ schematic (30, 30 and 10 mismatch samples).
   ff_cold against 20 uA (19.3 uA at tt), spent on the 6 um2 cross-coupled NMOS that took the
   ss_hot sigma from 2.4 to 2.01 mV; the cross-coupled PMOS are 1.5 um2, not 4 um2 (they refer to
   the input at 0.06-0.08 mV per mV, about 0.3 mV of sigma).
+
+## Counter, controller bench and layouts
+
+- **ngspice's `linearize` dropped vectors made after it.** Fix: the keeper's word is computed with
+  `let` before `linearize` and listed in it.
+- **"A pure mode-m reads m" holds exactly only for m = 1 or when m divides N - 1.** At N = 64 a
+  mode-2 window reads 63/31. Harmless for the max-1 row; the counter's pure-mode cases use N = 91.
+- **Tcl read `nan`, `inf`, hex and leading-zero octal as numbers.** Fix: a strict decimal check.
+- **The logic bench passed an RTL whose falling-edge flops cleared only at the next falling
+  edge.** Cause: it compared only at the end of each period. Fix: a second compare 9 ns into the
+  period.
+- **ldo_ffwd, first drawing:** the generated 0.3/0.13 um pull-up crowded its own vias (Metal1,
+  Metal2, Via1 spacing): drawn without the generator's vias and with its own, away from the gate
+  contacts. LVS found no rppd: Magic's GDS lacks EXTBlock and pSD over the resistor body, so the
+  script adds both. The kit's cap_cmim array option leaves its columns unconnected: single plates,
+  strapped by the script.
+- **ldo_cmp, first drawing:** dummies sharing the quad's diffusion failed LVS (signoff drops only
+  dummies with every terminal on one net): own diffusion, all on VSS. OA ran over substrate and OB
+  over the N-well (3.69 against 3.91 fF to VIN): the cross links swap tracks at the axis. The clock
+  coupled 0.045 fF more to XB than XA: two clock lines, each between an XA and an XB (0.008 fF).
+  Magic's netlist writer hung on partial via strips from the generator: the script draws those
+  vias. On the extracted first comparator (tt, 30 samples) the offset sigma was 1.52 mV against
+  1.75 mV on the schematic.
