@@ -4,7 +4,7 @@ cicldoripple reg bench: the whole regulator at one steady load (param iload)
 * at VREF. The preset comes from the run's own operating point: probe cells on the macro's VBP give
 * the unit, the feed-forward branch, a quarter and a sixteenth, then INIT (units) and FINE_INIT (the
 * keeper's word) are chosen so that a mode-1 cycle supplies the load, with the word inside its range.
-* 96 cycles to settle, 64 measured; tools/lco.tcl counts the mode from the trace.
+* 150 cycles to settle, 64 measured; tools/lco.tcl counts the mode from the trace.
 .param iload=1m
 .param tper=20n
 .param trel=50n
@@ -52,7 +52,7 @@ VPIL pil 0 {iload}
 
 .ic v(vout)=0.9 v(xdut.xcap.nz)=0.9 v(xdut.up)=0 v(xdut.upb)={vdd} v(xdut.up2)=0
 + v(xdut.xcmp.up2b)={vdd}
-.tran 0.5n 3.3u 0 1n
+.tran 0.5n 4.4u 0 1n
 .save v(vout) i(vin) i(vpu) i(vpf) i(vpq) i(vps) v(pil) v(vin) v(xdut.vbp) v(xdut.up) v(xdut.q0)
 + v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.f0) v(xdut.f1)
 
@@ -109,9 +109,9 @@ set s_bs = "$&beta_static"
 alterparam initcode = $s_k
 alterparam ficode = $s_w
 reset
-* 2. transient: 96 cycles to settle after the release at 60 ns, then 64 measured
-tran 0.5n 3.3u 0 1n
-let t0 = 60n + 96*20n
+* 2. transient: 150 cycles to settle after the release at 60 ns, then 64 measured
+tran 0.5n 4.4u 0 1n
+let t0 = 60n + 150*20n
 let t1 = t0 + 64*20n
 set s_t0 = "$&t0"
 set s_t1 = "$&t1"

@@ -145,7 +145,12 @@ Figures from `make logic-test` and `make logic-reset`.
   258 s), 260 time points a cycle against 148 before: the comparator clock's gap and the delay
   chain's edges. The `mean` bench judges 16 cycles after 24 (the model puts such a mean within
   3 mV of a 64-cycle one, against the 20 mV row; without second evaluations it moved up to
-  2.9 mV, so they stay on), and `reg` settles 96 cycles (the model: no window slips at 96).
+  2.9 mV, so they stay on).
+- **`reg` at ff_cold, 2 mA slipped 5 times in its window after 96 cycles of settle** (the first
+  whole CI run of this keeper, schematic), where the model had no window slipping at 96. Cause:
+  the start's own slips moved the word from its preset 12 down to 5, and it was still climbing
+  back through the window's first 20 cycles. Fix: 150 cycles of settle, with which all twelve
+  `reg` runs held mode 1 (a run outside CI, schematic).
 - **A bench's own VFB through 50 ohm without the bank gave wrong decisions** (a clock-buffer bench
   written outside the project). Cause: the kickback on an unloaded pin. Fix: the bank's 40 pF on
   the pin, as in the macro.
