@@ -12,8 +12,8 @@ cicldoripple cmp_offset bench: comparator offset, delay and current with its rea
 * 10 mV at the offsets met): cmp_delay_ns, and the currents of a mode-1 toggle pattern
 * (cmp_iq_ua, clkbuf_iq_ua), clk_edge_ps. Each UP edge is looked for in its own clock period
 * only, so an edge that did not come fails its measure instead of timing a later one.
-* Phase 2 (from 160 ns): VREF = 0.9 V; VFB ramps from -15 mV to +15 mV about VREF in 1.5 us
-* (0.4 mV a clock) and back; offset2_diff_mv is the second evaluation's threshold (from UP2) minus
+* Phase 2 (from 160 ns): VREF = 0.9 V; VFB ramps from -12 mV to +12 mV about VREF in 0.6 us
+* (0.8 mV a clock, over 5 sigma of offset each way; the step adds 0.16 mV rms to the offset) and back; offset2_diff_mv is the second evaluation's threshold (from UP2) minus
 * the first's, the systematic difference the keeper sees. The ramp source leads by the pin's R*C (1 kohm * 400.5 pF) so the pin
 * itself moves as a clean triangle. The decision flips once each way; at each flip the
 * cycle-averaged VFB - VREF at the pins (two-pole 5 ns filters, equal on both pins, so their lag
@@ -22,8 +22,8 @@ cicldoripple cmp_offset bench: comparator offset, delay and current with its rea
 .param tper=20n
 * ramp: start, half-period, half-span, pin time constant
 .param tr0=160n
-.param trmp=1.5u
-.param vspan=15m
+.param trmp=0.6u
+.param vspan=12m
 .param vcm0=0.9
 * phase 1 step on VREF either side of VFB
 .param vstep=8m
@@ -84,6 +84,11 @@ CRA1 ra1 0 50f
 RRA2 ra1 ra2 100k
 CRA2 ra2 0 50f
 
+* the clock buffer's nodes as CLK = EV2 = 0 leaves them: without a start, gmin stepping failed in
+* every sample and one of 30 found no operating point at all
+.nodeset v(ckin)=0 v(ev2)=0 v(ck)=0 v(ckc)=0 v(sel)=0 v(xcb.ckb)={vdd} v(xcb.ckgb)={vdd} v(xcb.ckg)=0
++ v(xcb.r1)=0 v(xcb.r1b)={vdd} v(xcb.da)=0 v(xcb.r2)=0 v(xcb.r2b)={vdd} v(xcb.db)=0 v(xcb.dbb)={vdd}
++ v(xcb.gapb)={vdd} v(xcb.ckcb)={vdd} v(xcb.selb)={vdd}
 * the latch starts from a known state: UP = 0
 .ic v(up)=0 v(upb)={vdd} v(up2)=0 v(xcmp.up2b)={vdd}
 .tran 10p {tend} 0 50p

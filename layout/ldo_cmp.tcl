@@ -84,11 +84,21 @@ proc label_port {name layer x1 y1 x2 y2} {
 cellname create ldo_cmp
 load ldo_cmp
 
-# ---- floorplan: diffusion centres ----
-# input quad at y = 0, tail switch below, cross-coupled NMOS above, then the PMOS in one
+# ---- floorplan ----
+# input quad centred on y = 0, tail switch below, cross-coupled NMOS above, then the PMOS in one
 # N-well around the VIN rail, and the output latches on top (yp is the top of their PMOS)
-set y0 -4.145
-set y3 5.1
+# finger widths: input quad, tail switch
+set wq 4.5
+set wt 0.6
+# below the quad: gate bars, VREF and VFB lines, clock bar, tail switch, VSS rail
+set yg [expr {-$wq / 2.0 - 0.22}]
+set yref [expr {$yg - 0.48}]
+set yfb [expr {$yg - 1.03}]
+set yclk [expr {$yfb - 0.55}]
+set y0 [expr {$yclk - $wt / 2.0 - 0.22}]
+set yvss [expr {$y0 - $wt / 2.0 - 0.63}]
+# above it: diffusion centres
+set y3 [expr {$wq / 2.0 + 3.6}]
 set x3 4.2
 set y5 [expr {$y3 + 5.45}]
 set y7 [expr {$y5 - 0.5}]
@@ -103,10 +113,10 @@ proc ptap_rail {ya yb} {
     rect psd -7.9 [expr {$ya + 0.05}] 7.9 [expr {$yb - 0.05}]
     rect psc -7.8 [expr {$ya + 0.17}] 7.8 [expr {$yb - 0.17}]
 }
-ptap_rail -5.65 -5.15
+ptap_rail [expr {$yvss - 0.25}] [expr {$yvss + 0.25}]
 ptap_rail [expr {$ytop - 0.25}] [expr {$ytop + 0.25}]
-mrect m2 -8.3 -5.65 -8.0 [expr {$ytop + 0.25}]
-foreach y [list -5.4 $ytop] {
+mrect m2 -8.3 [expr {$yvss - 0.25}] -8.0 [expr {$ytop + 0.25}]
+foreach y [list $yvss $ytop] {
     foreach x {-8.15 8.15} {via 1 $x $y}
 }
 rect nwell -7.9 [expr {$y5 - 1.81}] 7.9 [expr {$yp + 0.45}]
@@ -115,13 +125,13 @@ rect nsd -5.6 [expr {$yvin - 0.2}] 5.6 [expr {$yvin + 0.2}]
 rect nsc -5.5 [expr {$yvin - 0.08}] 5.5 [expr {$yvin + 0.08}]
 
 # ---- tail switch ----
-set cell [device nmos 1.25 0.13 2 1 0 conn_gates 1 viasrc 100 viadrn 0]
+set cell [device nmos $wt 0.13 2 1 0 conn_gates 1 viasrc 100 viadrn 0]
 place $cell 0 $y0 1 0
-set yclk [expr {$y0 + 0.625 + 0.22}]
-mrect m1 0.36 -5.15 0.66 [expr {$y0 - 0.5}]
-# tail up to the quad's lower tail track
-via 2 0 [expr {$y0 + 0.3}]
-rect m3 -0.15 [expr {$y0 + 0.15}] 0.15 -1.05
+mrect m1 0.36 [expr {$yvss + 0.25}] 0.66 $y0
+# tail up to the quad's lower tail track, its metal2 lengthened to the minimum area
+rect m2 -0.1 [expr {$y0 - 0.4}] 0.1 [expr {$y0 + 0.4}]
+via 2 0 $y0
+rect m3 -0.15 [expr {$y0 - 0.15}] 0.15 -1.05
 # clock gate bar out to the two clock lines, on metal1 under the input tracks' shadow
 rect m1 -3.07 [expr {$yclk - 0.08}] 3.07 [expr {$yclk + 0.08}]
 foreach x {-2.92 2.92} {stack $x $yclk 4 h}
@@ -129,7 +139,7 @@ foreach x {-2.92 2.92} {stack $x $yclk 4 h}
 # ---- input pair: ABBA quad with a dummy at each end ----
 # fingers g0 .. g15: XM1A x4 (VFB), XM2A x4 (VREF), XM2B x4, XM1B x4; diffusions d0 .. d16:
 # tail on the even ones, XA on d1 d3 d13 d15, XB on d5 .. d11
-set cell [device nmos 3 0.35 16 0 1 conn_gates 0 viasrc 40 viadrn 100]
+set cell [device nmos $wq 0.35 16 0 1 conn_gates 0 viasrc 40 viadrn 100]
 place $cell 0 0 0 1
 proc dq {k} {return [expr {($k - 8) * 0.73}]}
 proc gq {k} {return [expr {($k - 7.5) * 0.73}]}
@@ -145,19 +155,19 @@ for {set k 0} {$k <= 16} {incr k 2} {
 foreach k {1 3 13 15} {via 2 [dq $k] 0.45}
 foreach k {5 7 9 11} {via 2 [dq $k] -0.45}
 # gates: VREF bar in the middle, VFB bars at the ends
-rect m1 [expr {[gq 4] - 0.155}] -1.8 [expr {[gq 11] + 0.155}] -1.64
-mrect m1 [expr {[gq 0] - 0.155}] -1.8 [expr {[gq 3] + 0.155}] -1.64
-rect m2 -7.75 -2.35 7.75 -2.05
-rect m2 -7.75 -2.9 7.75 -2.6
-mrect m1 -1.59 -2.35 -1.33 -1.64
-foreach x {-1.46 1.46} {via 1 $x -2.2}
-mrect m1 -4.51 -2.9 -4.25 -1.64
-foreach x {-4.38 4.38} {via 1 $x -2.75}
+rect m1 [expr {[gq 4] - 0.155}] [expr {$yg - 0.08}] [expr {[gq 11] + 0.155}] [expr {$yg + 0.08}]
+mrect m1 [expr {[gq 0] - 0.155}] [expr {$yg - 0.08}] [expr {[gq 3] + 0.155}] [expr {$yg + 0.08}]
+rect m2 -7.75 [expr {$yref - 0.15}] 7.75 [expr {$yref + 0.15}]
+rect m2 -7.75 [expr {$yfb - 0.15}] 7.75 [expr {$yfb + 0.15}]
+mrect m1 -1.59 [expr {$yref - 0.15}] -1.33 [expr {$yg + 0.08}]
+foreach x {-1.46 1.46} {via 1 $x $yref}
+mrect m1 -4.51 [expr {$yfb - 0.15}] -4.25 [expr {$yg + 0.08}]
+foreach x {-4.38 4.38} {via 1 $x $yfb}
 # dummies on their own diffusion with every terminal on VSS, the form that LVS drops
-set cell [device nmos 3 0.35 1 0 1 viasrc 0 viadrn 0]
+set cell [device nmos $wq 0.35 1 0 1 viasrc 0 viadrn 0]
 foreach s {-1 1} {place $cell [expr {$s * 6.715}] 0 0 1}
-mrect m1 6.2 -1.8 7.23 -1.35
-mrect m1 6.585 -5.15 6.845 -1.8
+mrect m1 6.2 [expr {$yg - 0.08}] 7.23 [expr {$yg + 0.37}]
+mrect m1 6.585 [expr {$yvss + 0.25}] 6.845 [expr {$yg - 0.08}]
 # XA and XB rise at the two ends on equal metal2 risers
 mrect m2 -7.75 -0.65 -7.45 [expr {$y3 - 1.95}]
 via 2 -7.6 0.45
@@ -367,11 +377,11 @@ latches [expr {$yvin + 0.25}] $yp $ytop
 
 # ---- ports, in the schematic's order ----
 label_port VIN m1 -7.015 [expr {$yvin - 0.25}] -6.515 [expr {$yvin + 0.25}]
-label_port VSS m1 -7.8 -5.65 -7.3 -5.15
+label_port VSS m1 -7.8 [expr {$yvss - 0.25}] -7.3 [expr {$yvss + 0.25}]
 label_port CLK m4 -3.07 [expr {$yclk - 0.19}] -2.77 [expr {$yclk + 0.19}]
 label_port SEL m2 -0.6 [expr {$yp - 0.5}] -0.4 [expr {$yp - 0.1}]
-label_port VREF m2 7.25 -2.35 7.75 -2.05
-label_port VFB m2 -7.75 -2.9 -7.25 -2.6
+label_port VREF m2 7.25 [expr {$yref - 0.15}] 7.75 [expr {$yref + 0.15}]
+label_port VFB m2 -7.75 [expr {$yfb - 0.15}] -7.25 [expr {$yfb + 0.15}]
 label_port UP m2 2.195 [expr {$yp + 1.15}] 2.395 [expr {$yp + 1.35}]
 label_port UPB m2 -2.395 [expr {$yp + 1.15}] -2.195 [expr {$yp + 1.35}]
 label_port UP2 m2 4.745 [expr {$yp + 1.95}] 4.945 [expr {$yp + 2.15}]

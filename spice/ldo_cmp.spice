@@ -2,21 +2,22 @@
 * while SEL is high the decision goes to UP2 (the keeper's early second evaluation).
 .subckt ldo_cmp VIN VSS CLK SEL VREF VFB UP UPB UP2
 * ---- tail ----
-* 2.5 um: 0.88 ns at ss_hot with 8 mV; wider raises the pair's overdrive and the latch's share
-XM0 tail CLK VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
+* 1.2 um: the pair's overdrive held down, so the latch pair refers at 0.59 mV/mV, not the 0.85 of
+* 2.5 um (extracted, tt); delay 1.0 ns tt, 1.8 ns ss_hot with 8 mV, inside the 4.3 ns before SEL
+XM0 tail CLK VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=2
 * ---- input pair, two instances a device (the ABBA quad) ----
-* 2 x 12/0.35 um = 8.4 um2 a device, 1.35 mV each by A_VT; 17.2 um (12 um2) drew 3.6 uA more
-XM1A XA VFB tail VSS sg13_lv_nmos w=12u l=0.35u ng=4
-XM1B XA VFB tail VSS sg13_lv_nmos w=12u l=0.35u ng=4
-XM2A XB VREF tail VSS sg13_lv_nmos w=12u l=0.35u ng=4
-XM2B XB VREF tail VSS sg13_lv_nmos w=12u l=0.35u ng=4
+* 2 x 18/0.35 um = 12.6 um2 a device, 1.1 mV each by A_VT; +3.6 uA against 8.4 um2, whose
+* 30 samples read 3.07 mV sigma extracted
+XM1A XA VFB tail VSS sg13_lv_nmos w=18u l=0.35u ng=4
+XM1B XA VFB tail VSS sg13_lv_nmos w=18u l=0.35u ng=4
+XM2A XB VREF tail VSS sg13_lv_nmos w=18u l=0.35u ng=4
+XM2B XB VREF tail VSS sg13_lv_nmos w=18u l=0.35u ng=4
 * ---- cross-coupled NMOS ----
-* 6 um2: they refer to the input at 0.43-0.65 mV/mV (the pair leaves saturation early with only
-* VIN - 0.9 V of headroom); short L for regeneration
+* 6 um2, short L for regeneration; they refer to the input at 0.59 mV/mV (extracted, tt)
 XM3 OA OB XA VSS sg13_lv_nmos w=24u l=0.25u ng=4
 XM4 OB OA XB VSS sg13_lv_nmos w=24u l=0.25u ng=4
 * ---- cross-coupled PMOS ----
-* 1.5 um2: they refer at 0.06-0.08 mV/mV
+* 1.5 um2: they refer at 0.13 mV/mV (extracted, tt)
 XM5 OA OB VIN VIN sg13_lv_pmos w=6u l=0.25u ng=2
 XM6 OB OA VIN VIN sg13_lv_pmos w=6u l=0.25u ng=2
 * ---- precharge (CLK low) ----

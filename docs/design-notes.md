@@ -106,7 +106,7 @@ stays open (the transistor runs of both are listed in `signoff/pending`).
 - **The whole regulator drew 53.3 uA at tt, 1 mA** (`reg`, schematic) with the second evaluations,
   against the 50 uA row. Fix: the bias replica at 1/16 of a unit with R_ref twice as long
   (4.8 uA from 8.1 uA; `stability` nominal at ff_cold now 62.4 deg), and input devices of
-  8.4 um2 in place of 12 um2 (3.6 uA less).
+  8.4 um2 in place of 12 um2 (3.6 uA less), since taken back for the offset (below).
 
 ## Controller
 
@@ -151,6 +151,29 @@ Figures from `make logic-test` and `make logic-reset`.
   the start's own slips moved the word from its preset 12 down to 5, and it was still climbing
   back through the window's first 20 cycles. Fix: 150 cycles of settle, with which all twelve
   `reg` runs held mode 1 (a run outside CI, schematic).
+- **The whole sign-off took 606.7 core-minutes** (4940 s on 8 cores, the CI run of commit
+  72e6f1c) against the budget of 200. Profile of one `reg` run (tt, 1 mA, 72 cycles, schematic):
+  92 % of the time in device evaluation (about 300 PSP instances, 3.6 Newton iterations on each of
+  330 time points a cycle, 29 % of the points rejected), little in the solver, so the only levers
+  are the number of points and iterations and the number of cycles. Fixes: reltol 2e-3 in the
+  regulator's decks, about 1.3 times faster (the comparison is in each deck's comment);
+  trapezoidal integration was 1.7 times faster and matched at tt, but stopped with "timestep too
+  small" at ff_cold, 0.1 mA, with and without xmu = 0.4, so gear stays. `cmp_offset` ramps
+  +/-12 mV at 0.8 mV a clock in place of +/-15 mV at 0.4 mV: 1.4 us in place of 3.2 us, 22 core-
+  minutes for 30 extracted samples in place of 47.
+- **Crossing corners, once, outside CI** (schematic, nominal; `signoff sim` on a scratch
+  configuration with the locked rows and four corners: ss_cold ss 1.08 V -20 C wcs passives,
+  ff_hot_low ff 1.08 V 85 C bcs, ff_wcs ff 1.32 V -20 C wcs, ss_bcs ss 1.08 V 85 C bcs; `unit`,
+  `array_fs`, `ffwd_beta`, `stability`, `cmp_offset`, and `reg` at 0.1 and 1 mA at the default
+  reltol). Every row met. The unit current spans 46.6 uA (ff_wcs) to 60.4 uA (ss_bcs), wider
+  than the sign-off corners' 50.0-56.8 uA, since devices and passives pull it opposite ways; full
+  scale is lowest at ff_wcs (2.93 mA at 85 C), phase margin there 68.0 deg (ff_cold's 62.4 stays
+  the worst); the comparator is slowest at ss_cold (1.73 ns). All eight `reg` runs held mode 1
+  without a slip, ripple 8.1-9.2 mV at 1 mA, mean within 2.5 mV. Not mended yet: at 1 mA at
+  ff_hot_low and ss_bcs the keeper's word climbed from the bench's preset (19, 17) to its top
+  (23) and stayed there, the mean 2.4 and 2.0 mV low. The preset undershoots at 1.08 V, likely
+  because VBP rises 3-7 mV while UP toggles (`ffwd_beta`'s iu_dyn_ratio 0.98), which the preset
+  corrects only for the branch; at such loads the keeper has no range left above.
 - **A bench's own VFB through 50 ohm without the bank gave wrong decisions** (a clock-buffer bench
   written outside the project). Cause: the kickback on an unloaded pin. Fix: the bank's 40 pF on
   the pin, as in the macro.
@@ -180,6 +203,19 @@ schematic (30, 30 and 10 mismatch samples).
 - **The delay measure timed a later edge (40.7 ns) in one sample.** Cause: that sample's offset
   exceeded the +/-5 mV step and the trigger/target measure silently found a later UP edge. Fix:
   +/-8 mV steps and measures limited to their own clock period, which fail instead.
+- **The extracted comparator read 3.07 mV of offset sigma** (30 samples, tt, the CI run of the
+  drawn comparator; 2.35 mV on the schematic) against the 3 mV row. Cause: the XA/XB precharge
+  switches added for the second evaluation start XA/XB at VIN, and with the 2.5 um tail the pair's
+  overdrive was high, so the cross-coupled NMOS referred at 0.85 mV/mV again (extracted, nominal,
+  from a 3 mV shift on one side's gates; the pair at 1.0, the PMOS at 0.13); with 8.4 um2 input
+  devices that is 1.9 mV from each pair, about 2.7 mV in all. Fix: input devices of 12.6 um2
+  (2 x 18/0.35 um, the plan's 12 um2) and a 1.2 um tail: the NMOS refer at 0.59 mV/mV. Extracted,
+  tt: sigma 2.03 mV over 30 samples, delay 1.04 ns (1.77 ns at ss_hot, inside the 4.3 ns before
+  SEL), 32.5 uA (4.3 uA more). A 0.5 um tail would refer at 0.46 but take 2.4 ns at ss_hot.
+- **One sample of the faster offset bench found no operating point** (timestep too small, NaN at
+  the clock buffer's first RC node); gmin stepping had failed in every sample before the transient
+  fallback rescued it. Fix: a `.nodeset` of the clock buffer's nodes as CLK = EV2 = 0 leave them:
+  each sample's operating point now converges directly.
 - Budgets of the plan still missed (architecture, section 3): the comparator draws 21.8 uA at
   ff_cold against 20 uA (19.3 uA at tt), spent on the 6 um2 cross-coupled NMOS that took the
   ss_hot sigma from 2.4 to 2.01 mV; the cross-coupled PMOS are 1.5 um2, not 4 um2 (they refer to
