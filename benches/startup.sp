@@ -25,12 +25,6 @@ RLOAD vout 0 900
 VPTR ptr 0 {trel}
 VPTS pts 0 {tstop}
 
-* tolerance: reltol 2e-3, about 1.3 times faster than the default. At tt (the same circuit, runs
-* side by side) 1 and 0.5 mA kept 64 alternating decisions, the keeper's steps and its word; at
-* 1 mA ripple within 0.01 mV and mean within 0.02 mV, at 0.5 mA the mean 0.15 mV and the ripple
-* 0.45 mV lower. Trapezoidal integration was faster still but stopped with "timestep too small"
-* at ff_cold, 0.1 mA
-.option reltol=2e-3
 .tran 1n {tstop} 0 1n uic
 .save v(vout) v(xdut.vbp) v(ptr) v(pts)
 

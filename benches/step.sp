@@ -56,12 +56,6 @@ VPIL pil 0 {ilo}
 
 .ic v(vout)=0.9 v(xdut.xcap.nz)=0.9 v(xdut.up)=0 v(xdut.upb)={vdd} v(xdut.up2)=0
 + v(xdut.xcmp.up2b)={vdd}
-* tolerance: reltol 2e-3, about 1.3 times faster than the default. At tt (the same circuit, runs
-* side by side) 1 and 0.5 mA kept 64 alternating decisions, the keeper's steps and its word; at
-* 1 mA ripple within 0.01 mV and mean within 0.02 mV, at 0.5 mA the mean 0.15 mV and the ripple
-* 0.45 mV lower. Trapezoidal integration was faster still but stopped with "timestep too small"
-* at ff_cold, 0.1 mA
-.option reltol=2e-3
 .tran 0.5n 3.7u 0 1n
 .save v(vout) i(vpu) i(vpf) i(vpq) i(vps) v(pil) v(vin) v(xdut.vbp) v(xdut.q0)
 + v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.f0) v(xdut.f1)

@@ -155,10 +155,13 @@ Figures from `make logic-test` and `make logic-reset`.
   72e6f1c) against the budget of 200. Profile of one `reg` run (tt, 1 mA, 72 cycles, schematic):
   92 % of the time in device evaluation (about 300 PSP instances, 3.6 Newton iterations on each of
   330 time points a cycle, 29 % of the points rejected), little in the solver, so the only levers
-  are the number of points and iterations and the number of cycles. Fixes: reltol 2e-3 in the
-  regulator's decks, about 1.3 times faster (the comparison is in each deck's comment);
-  trapezoidal integration was 1.7 times faster and matched at tt, but stopped with "timestep too
-  small" at ff_cold, 0.1 mA, with and without xmu = 0.4, so gear stays. `cmp_offset` ramps
+  are the number of points and iterations and the number of cycles. Tried and not kept: reltol
+  2e-3 with gear, 1.3 times faster, at tt 1 and 0.5 mA the same 64 alternating decisions, keeper
+  steps and word (ripple within 0.01 mV at 1 mA, 0.45 mV lower at 0.5 mA), but in the next CI run
+  it stopped with "timestep too small" in `mean` (ss_hot, 0.1 mA, sample 4) and `startup`
+  (ss_hot); trapezoidal integration at reltol 2e-3, 1.7 times faster and within 0.01 mV at tt,
+  stopped the same way at ff_cold, 0.1 mA, with and without xmu = 0.4. The default tolerances
+  stay. Kept: `cmp_offset` ramps
   +/-12 mV at 0.8 mV a clock in place of +/-15 mV at 0.4 mV: 1.4 us in place of 3.2 us, 22 core-
   minutes for 30 extracted samples in place of 47.
 - **Crossing corners, once, outside CI** (schematic, nominal; `signoff sim` on a scratch
