@@ -27,7 +27,7 @@ and its figures are in the design notes, **open** means it is listed in ``signof
      - medium
      - C_hf of 40 pF straight on VOUT
      - ``reg`` ripple at every corner, in place; the 20 ps time-step comparison at ff_cold
-       1 mA, open; ``model_agree``, open
+       1 mA (same 217 decisions, cycle ripple within 0.15 mV), recorded; ``model_agree``, open
    * - R3
      - Iu too high for strict mode 1 at 0.1 mA; a median hides slips
      - high
@@ -64,8 +64,8 @@ and its figures are in the design notes, **open** means it is listed in ``signof
      - kickback through unequal impedances becomes offset
      - medium
      - C_ref equal to C_hf
-     - ``cmp_offset`` with the macro's own source impedances, in place; stiff sources beside it,
-       open
+     - ``cmp_offset`` with the macro's own source impedances, in place; stiff sources beside it
+       (the whole -0.26 mV nominal offset is the pins' impedances), recorded
    * - R10
      - the start-up band is eaten in steady state
      - medium
@@ -108,7 +108,7 @@ and its figures are in the design notes, **open** means it is listed in ``signof
      - high
      - slip steps and an escape that scans the word
      - ``model/keeper_study.tcl`` from a word of 0 and after load changes, recorded;
-       the transistor run from FINE_INIT = 0, open
+       ``reg`` from FINE_INIT = 0 at ff_cold, 0.1 and 2 mA (no slip in the window), recorded
    * - R18
      - a pulse on the shared clock would shift the register
      - high
@@ -129,7 +129,8 @@ and its figures are in the design notes, **open** means it is listed in ``signof
      - high
      - the word is directional (warnings and slips step it both ways)
      - logic bench case ``load_drop`` (word 20 to 5 in 34 cycles), in place; the model's drop,
-       recorded; the transistor run, open
+       recorded; ``reg`` at ff_cold from 2 to 0.1 mA (mode 1 back after 101 cycles, no slip in
+       the last 64; VOUT peaks 407 mV high for 2 us), recorded
    * - C2
      - the quarter keeper cannot reach strict mode 1
      - high

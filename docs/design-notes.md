@@ -164,6 +164,11 @@ Figures from `make logic-test` and `make logic-reset`.
   stay. Kept: `cmp_offset` ramps
   +/-12 mV at 0.8 mV a clock in place of +/-15 mV at 0.4 mV: 1.4 us in place of 3.2 us, 22 core-
   minutes for 30 extracted samples in place of 47.
+- **A `reg` run at ss_hot, 1 mA stopped with "timestep too small"** 2.6 us in, 7.4 ns into a
+  cycle, during the comparator's second evaluation (the CI run of the 1.2 um tail; `step` at
+  ss_hot, on the same trajectory, stopped at the same instant). The old comparator never did in
+  about 100 runs. Fix: `rshunt=1e12` in every configuration's simulator options, 1 pA a volt on
+  each node; the deck then ran on, as it did with gmin 1e-11 or rshunt 1e10.
 - **Crossing corners, once, outside CI** (schematic, nominal; `signoff sim` on a scratch
   configuration with the locked rows and four corners: ss_cold ss 1.08 V -20 C wcs passives,
   ff_hot_low ff 1.08 V 85 C bcs, ff_wcs ff 1.32 V -20 C wcs, ss_bcs ss 1.08 V 85 C bcs; `unit`,
@@ -177,6 +182,30 @@ Figures from `make logic-test` and `make logic-reset`.
   (23) and stayed there, the mean 2.4 and 2.0 mV low. The preset undershoots at 1.08 V, likely
   because VBP rises 3-7 mV while UP toggles (`ffwd_beta`'s iu_dyn_ratio 0.98), which the preset
   corrects only for the branch; at such loads the keeper has no range left above.
+- **From a keeper word of 0 the regulator finds mode 1 well inside the settle** (design review
+  R17; `reg` at ff_cold, 0.1 and 2 mA, FINE_INIT = 0 and the bench's own INIT, schematic, once
+  outside CI). No slip in the 64-cycle window after 150 cycles; the last slip came 20 cycles after
+  the release at 0.1 mA and 42 at 2 mA, and the word then moved about the bench's own preset (3-5
+  against 5, 11-15 against 12). From the bench's preset at 2 mA the word climbs to 23 and the
+  escape wraps it to 0 (cycle 53-57): the window there keeps 44-52 cycles of margin.
+- **A load drop from 2 to 0.1 mA lifts VOUT to 1.31 V for about 2 us** (second review, case 1;
+  `reg` at ff_cold, 150 cycles at 2 mA, then 0.1 mA with a 20 ns edge and 250 cycles more,
+  schematic, once outside CI). Cause: the register sheds one unit a cycle, so the 33 units take
+  33 cycles to go, and the bank charges 407 mV above VREF (330 ns after the edge); back within
+  20 mV 1.95 us after the edge. The keeper is not locked high: mode 1 returns 101 cycles after the
+  drop and the last 64 cycles hold it without a slip (word 4-6, ripple 12.9 mV, mean +0.3 mV).
+  Not mended: no row of the specification covers a load release; it is stated for the datasheet.
+- **The 1 ns step cap leaves the cycle as it is at 20 ps** (design review R2; `reg` at ff_cold,
+  1 mA, schematic, once outside CI). All 217 decisions were the same; in window cycles with equal
+  keeper words each cycle's peak-to-peak agreed within 0.15 mV. The window's ripple read 11.58 mV
+  at 20 ps against 12.70 mV at 1 ns (mean +0.77 against +0.24 mV), because the word stepped a
+  cycle earlier or later in 37 of 217 cycles, and a word one sixteenth apart moves VOUT about
+  0.2 mV a cycle: one window's ripple carries about 1 mV of such numerical spread.
+- **The comparator's nominal offset comes from the impedances on its pins** (design review R9;
+  `cmp_offset` at tt, nominal, schematic, once outside CI, as it is and with VFB and VREF straight
+  from their sources). Stiff: offset 0.00 mV, second-evaluation difference 0.00 mV. With the bank
+  through 1 kohm and C_ref through 50 ohm: -0.26 mV and +0.30 mV (above the 0.2 mV noted for the
+  first buffered comparator; the 1.2 um tail is slower). Delay 0.98 ns and 31.5 uA in both.
 - **A bench's own VFB through 50 ohm without the bank gave wrong decisions** (a clock-buffer bench
   written outside the project). Cause: the kickback on an unloaded pin. Fix: the bank's 40 pF on
   the pin, as in the macro.
