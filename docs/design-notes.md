@@ -167,8 +167,10 @@ Figures from `make logic-test` and `make logic-reset`.
 - **A `reg` run at ss_hot, 1 mA stopped with "timestep too small"** 2.6 us in, 7.4 ns into a
   cycle, during the comparator's second evaluation (the CI run of the 1.2 um tail; `step` at
   ss_hot, on the same trajectory, stopped at the same instant). The old comparator never did in
-  about 100 runs. Fix: `rshunt=1e12` in every configuration's simulator options, 1 pA a volt on
-  each node; the deck then ran on, as it did with gmin 1e-11 or rshunt 1e10.
+  about 100 runs. With `rshunt=1e12` that deck ran on, but in the next CI run `mean` at tt, 2 mA,
+  sample 2 stopped the same way 265 ns in, again 1 ns into a second evaluation. Fix: gmin 1e-11
+  (10 pA a volt across each junction) in every configuration's simulator options: both decks ran
+  on (as they did with rshunt 1e9). The cause inside the comparator is not found: still open.
 - **Crossing corners, once, outside CI** (schematic, nominal; `signoff sim` on a scratch
   configuration with the locked rows and four corners: ss_cold ss 1.08 V -20 C wcs passives,
   ff_hot_low ff 1.08 V 85 C bcs, ff_wcs ff 1.32 V -20 C wcs, ss_bcs ss 1.08 V 85 C bcs; `unit`,
