@@ -2,31 +2,63 @@
 
 cicldoripple is a digital LDO hard macro in IHP SG13G2 (`sg13_lv` devices) for the always-on
 domain of a wearable sensor hub: VIN 1.08-1.32 V to VOUT = VREF = 0.9 V, 0.1-2 mA of load, clocked
-at 50 MHz. A StrongARM comparator decides once a clock whether VOUT is below VREF; a 64-bit
+at 50 MHz. A StrongARM comparator decides once a clock whether VOUT is below VREF. A 64-bit
 thermometer shift register (SystemVerilog) integrates the decisions and turns on up to 64
-replica-biased PMOS units of about 55 uA. Its main figure is the limit cycle: a feed-forward
-auxiliary branch of twice the unit strength (beta = 2), driven straight by the comparator, with a
-lead zero in the 400 pF output bank, holds the cycle to mode 1 (one comparator toggle each clock)
-where a plain shift-register LDO drifts into mode 3 to 5 at light load. A mode-1 keeper (three
-quarter units, `frac`) nudges the cycle's mean onto the load between LSB steps.
+replica-biased PMOS units of about 54 uA. Its main figure is the limit cycle: a feed-forward
+branch of twice the unit strength (beta = 2), driven straight by the comparator, with a lead zero
+in the 400 pF output bank, holds the cycle to mode 1 (one comparator toggle each clock), where a
+plain shift-register LDO drifts into mode 3 to 5 at light load.
+
+A mode-1 cycle supplies a whole number of units plus one and a half, so a keeper adds the rest:
+a word of sixteenths of a unit (five quarter cells, a 1/8 and a 1/16 cell). On two cycles of
+four the comparator decides a second time, about 4 ns after the edge, into a latch of its own.
+A second decision equal to the cycle's own means the cycle sits near a slip, and the word steps
+away from that side. A slip steps it too, and after three slips in sixteen cycles the keeper
+scans the word until mode 1 holds. The keeper is never a trim: VOUT's setpoint is the
+comparator's threshold alone.
 
 ```
- VREF ─50Ω─┬─[C_ref 40p]                     CLK ─50Ω─[ldo_clkbuf]─ck
-           │                                               │
-           ├────────────▶[ldo_bias]─VBP (gate-on rail of every unit driver, 27 pF decap)
-           ▼                                               ▼
-       [ldo_cmp] ◀── VOUT sense         RST_N, INIT[6:0], KEEP ─▶[ldo_ctrl] (SV, d_cosim)
-          │ UP ─────────────────▶ [ldo_ffwd] 2 units (β = 2) ──────────┐
-          └──▶ ldo_ctrl: therm[63:0] ─▶ 64 × [ldo_unit] ───────────────┤
-                         frac[2:0] ──▶  3 × [ldo_frac] (¼ unit) ────────┤
+ VREF ─50Ω─┬─[C_ref 40p]                  CLK ─50Ω─[ldo_clkbuf]─ ck (controller)
+           │                                  EV2 ─▶ │ ─ ckc, sel (comparator: second evaluation)
+           ├──────────▶[ldo_bias]─VBP (gate-on rail of every cell driver, 27 pF)
+           ▼                                            ▼
+       [ldo_cmp] ◀── VOUT       RST_N, INIT[6:0], FINE_INIT[4:0], KEEP ─▶[ldo_ctrl] (SV, d_cosim)
+        │ UP, UP2 ─────────────▶ ldo_ctrl ─ EV2
+        │ UP ───────────▶ [ldo_ffwd] 2 units (β = 2) ──────────────────┐
+        └─▶ ldo_ctrl: therm[63:0] ─▶ 64 × [ldo_unit] ─────────────────┤
+                      quarter[4:0], fine[1:0] ─▶ 5 × [ldo_frac] (¼),   │
+                                                 3 × [ldo_fine] (1/16) ┤
                                                                        ▼
                                   VOUT ─┬─ C_hf 40 pF ─ VSS
-                                        └─ R_z 85 Ω ─ C_main 360 pF ─ VSS      [ldo_cap]
+                                        └─ R_z 130 Ω ─ C_main 360 pF ─ VSS     [ldo_cap]
 ```
 
 ## Results
 
-RESULTS_TABLE
+Figures of `signoff run` in the CI run of commit 0600e01, worst over each corner's runs; met unless marked. 'Schematic' means every cell simulated from its SPICE netlist.
+
+| row | limit | tt | ss_hot | ff_cold | netlist |
+|---|---|---|---|---|---|
+| limit-cycle mode, 0.1 / 0.5 / 1 / 2 mA | ≤ 1 | 1 | 1 | 1 | schematic |
+| ripple at 1 mA (mV) | ≤ 20 (stretch ≤ 10) | 9.2 | 8.0 | 12.7 (stretch missed) | schematic |
+| mean VOUT − VREF, 4 loads × 5 mismatch samples (mV) | ±20 | -3.5 to 2.6 | -2.1 to 2.0 | -2.2 to 3.6 | schematic |
+| VOUT − VREF at 1 mA (mV) | ±20 | 0.17 | 0.04 | 0.24 | schematic |
+| ground current at 1 mA (µA) | ≤ 50 | 47.2 | — | — | schematic |
+| undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.1 | 23.1 | 34.5 | schematic |
+| start-up after reset (µs) | ≤ 10 | 0.92 | 0.79 | 0.94 | schematic |
+| comparator offset sigma, 30 samples (mV) | ≤ 3 | 1.81 | — | — | schematic |
+| the same, comparator extracted (mV) | ≤ 3 | 2.03 | — | — | extracted comparator, schematic loads |
+| full scale at −20 / 85 °C (mA) | ≥ 2.5 | 3.41 to 3.48 | 3.20 to 3.21 | 3.59 to 3.64 | schematic |
+| feed-forward branch strength | 1.9 to 2.1 | 2.00 | 2.00 | 2.00 | schematic |
+| the same, branch extracted | 1.9 to 2.1 | 2.00 | 2.00 | 2.00 | extracted branch, schematic bias |
+| bias servo phase margin (deg) | ≥ 60 | 89.2 | 91.7 | 62.4 | schematic |
+| controller bench failures | 0 | 0 | — | — | RTL |
+| unknown outputs after reset | 0 | 0 | — | — | RTL |
+| model agreement, LCO map, routed controller | — | pending | | | not built yet (`signoff/pending`) |
+
+Not covered by a row: a load release from 2 to 0.1 mA lifts VOUT 407 mV above VREF for about 2 us
+at ff_cold, since the register sheds one unit a clock (`reg` variant, schematic, once outside
+CI; design notes). What is not met or not built yet is listed in `signoff/pending`.
 
 ## Using it
 
@@ -34,20 +66,24 @@ Two commands do all the set-up on a fresh machine (the EDA tools named below com
 
     make typ     # the whole regulator at the typical corner: VIN 1.2 V, VREF 0.9 V through
                  # 50 ohm, 50 MHz clock through 50 ohm with 100 ps edges, load step 1.0 -> 1.2 mA
-    make test    # what CI (.ci/run) calls: builds the controller, runs the project's own tests
-                 # and the whole sign-off
+    make test    # what CI (.ci/run) calls: builds the controller and the layouts, runs the
+                 # project's own tests and the whole sign-off
 
 `make corners` and `make mismatch` repeat the `make typ` run at the slow and fast corners and
-with fixed-seed mismatch. Each run leaves its deck, log and figures under `build/signoff/`.
+with fixed-seed mismatch. `make layout` draws the comparator and the feed-forward branch with
+Magic, and `make lvs` signs each of them off on its own (DRC, LVS, extraction, the extracted
+netlist's row). `make model` builds the loop model and `make keeper-study` repeats the runs that
+chose the keeper. Each run leaves its deck, log and figures under `build/signoff/`.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool of this workplace (`signoff help`). The locked
 limits of the specification are `signoff/cicldoripple.limits.toml` (a copy of the lock, never
-edited); `signoff/cicldoripple.toml` adds the cells and benches. `make test` ends with
-`signoff run signoff/cicldoripple.toml`, and only a last line of `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that all that failed is in `signoff/pending`, the one list of what is not met
-or not built yet, which CI prints. While designing, one bench at one corner:
+edited). `signoff/cicldoripple.toml` adds the cells, benches and faults, and `signoff/ldo_cmp.toml`
+and `signoff/ldo_ffwd.toml` judge the two drawn cells. `make test` ends with `signoff run` on each,
+and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is
+in `signoff/pending`, the one list of what is not met or not built yet, which CI prints. While
+designing, one bench at one corner:
 
     signoff sim signoff/cicldoripple.toml reg --corner tt --at iload=1m --samples 0
 
@@ -55,13 +91,15 @@ or not built yet, which CI prints. While designing, one bench at one corner:
 
 | path | what |
 |---|---|
-| `spice/` | one leaf block a file (`ldo_cmp`, `ldo_clkbuf`, `ldo_unit`, `ldo_frac`, `ldo_ffwd`, `ldo_bias`, `ldo_cap`), the top level `cicldoripple.spice` and the controller's d_cosim wrapper `ldo_ctrl.spice` |
-| `rtl/` | the controller `ldo_ctrl.sv`, its d_cosim packing `ldo_ctrl_cosim.sv`, its reference model |
+| `spice/` | one leaf cell a file, the top level `cicldoripple.spice` and the controller's d_cosim wrapper `ldo_ctrl.spice` |
+| `rtl/` | the controller `ldo_ctrl.sv`, its d_cosim packing, its reference model |
+| `model/` | the real-number loop model `ldo_loop.sv` (around the controller's RTL) and the keeper study |
+| `layout/` | the Magic scripts of `ldo_cmp` and `ldo_ffwd` |
 | `benches/` | plain ngspice decks, one a bench (names fixed by the specification) |
-| `tools/lco.py` | the limit-cycle mode counter (product code), the `reg` bench's post script |
-| `tests/` | tests of the counter and the controller; `tests/cases/` the project's own inputs |
-| `docs/` | `design-notes.md` (each design failure: what, cause, fix), `review.md` (the design review's findings and their tests) |
+| `tools/lco.tcl` | the limit-cycle mode counter (product code), the `reg` bench's post script |
+| `tests/` | tests of the counter (tcltest) and the controller; `tests/cases/` the project's own inputs, `tests/faults/` the planted faults |
+| `docs/design-notes.md` | each design failure: what, cause, fix |
+| `doc/design_review.rst` | the design review's cases, their fixes and the tests that cover them |
 
-Tools used: ngspice with `d_cosim` and Verilator (`vlnggen`), Icarus Verilog, Yosys, Python 3,
-`signoff`. Still to come (listed in `signoff/pending`): the drawn comparator and feed-forward
-branch (Magic, netgen), the real-number model and its LCO map, the controller's OpenROAD flow.
+Tools used: ngspice with `d_cosim` and Verilator (`vlnggen`), Icarus Verilog, Magic, KLayout (for
+the layout pictures), Tcl, Python 3, `signoff`.
