@@ -13,8 +13,9 @@ cicldoripple cmp_offset bench: comparator offset, delay and current with its rea
 * (cmp_iq_ua, clkbuf_iq_ua), clk_edge_ps. Each UP edge is looked for in its own clock period
 * only, so an edge that did not come fails its measure instead of timing a later one.
 * Phase 2 (from 160 ns): VREF = 0.9 V; VFB ramps from -12 mV to +12 mV about VREF in 0.6 us
-* (0.8 mV a clock, over 5 sigma of offset each way; the step adds 0.16 mV rms to the offset) and back; offset2_diff_mv is the second evaluation's threshold (from UP2) minus
-* the first's, the systematic difference the keeper sees. The ramp source leads by the pin's R*C (1 kohm * 400.5 pF) so the pin
+* (0.8 mV a clock, over 5 sigma of offset each way; the step adds 0.16 mV rms to the offset)
+* and back; offset2_diff_mv is the second evaluation's threshold (from UP2) minus the first's,
+* the systematic difference the keeper sees. The ramp source leads by the pin's R*C (1 kohm * 400.5 pF) so the pin
 * itself moves as a clean triangle. The decision flips once each way; at each flip the
 * cycle-averaged VFB - VREF at the pins (two-pole 5 ns filters, equal on both pins, so their lag
 * cancels between the two directions) gives the threshold. offset_mv is the mean of the two
