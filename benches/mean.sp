@@ -5,13 +5,15 @@ cicldoripple mean bench: mean VOUT of the whole regulator at one steady load (pa
 * the unit, the feed-forward branch, a quarter and a sixteenth, then INIT (units) and FINE_INIT (the
 * keeper's word) are chosen so that a mode-1 cycle supplies the load, with the word inside its range.
 * The reg bench's regulator and stimulus with a short settle and window, for the mismatch runs,
-* where only the mean is judged: 24 cycles to settle, 16 measured (the loop model puts such a
-* window within 3 mV of a 64-cycle one).
+* where only the mean is judged: 16 cycles to settle, 16 measured (the loop model puts such a
+* mean within 1.9 mV of one over 64 cycles after 150, at the three corners and four loads with
+* +/-2 mV of offset and the preset 1 code off; 24 cycles gave 1.5 mV).
 .param iload=1m
 .param tper=20n
 .param trel=50n
 .param initcode=16
 .param ficode=8
+.param probes=1
 .include $ROOT/spice/ldo_ctrl.spice
 .include $ROOT/spice/cicldoripple.spice
 
@@ -39,13 +41,16 @@ ILOAD vout 0 {iload}
 XDUT vin 0 vout vref clk rstn i6 i5 i4 i3 i2 i1 i0 keep fi4 fi3 fi2 fi1 fi0 cicldoripple
 
 * probe cells on a buffered copy of the macro's VBP, on their own supply and 0.9 V drains: they
-* load nothing of the macro
+* load nothing of the macro. Only in the operating point (probes = 1): the transient runs without
+* them, 9 % faster
+.if (probes == 1)
 EVBP vbpc 0 xdut.vbp 0 1
 VINP vinp 0 {vdd}
 XPU vinp 0 vbpc vinp pu ldo_unit
 XPF vinp 0 vbpc vinp pf ldo_ffwd
 XPQ vinp 0 vbpc vinp pq ldo_frac
 XPS vinp 0 vbpc vinp ps ldo_fine
+.endif
 VPU pu 0 0.9
 VPF pf 0 0.9
 VPQ pq 0 0.9
@@ -54,7 +59,7 @@ VPIL pil 0 {iload}
 
 .ic v(vout)=0.9 v(xdut.xcap.nz)=0.9 v(xdut.up)=0 v(xdut.upb)={vdd} v(xdut.up2)=0
 + v(xdut.xcmp.up2b)={vdd}
-.tran 0.5n 0.9u 0 1n
+.tran 0.5n 0.74u 0 1n
 .save v(vout) i(vpu) i(vpf) i(vpq) i(vps) v(pil) v(vin) v(xdut.vbp)
 
 .control
@@ -107,10 +112,11 @@ set s_rs = "$&ratio_s"
 set s_bs = "$&beta_static"
 alterparam initcode = $s_k
 alterparam ficode = $s_w
+alterparam probes = 0
 reset
-* 2. transient: 24 cycles to settle after the release at 60 ns, then 16 measured
-tran 0.5n 0.9u 0 1n
-let t0 = 60n + 24*20n
+* 2. transient: 16 cycles to settle after the release at 60 ns, then 16 measured
+tran 0.5n 0.74u 0 1n
+let t0 = 60n + 16*20n
 let t1 = t0 + 16*20n
 set s_t0 = "$&t0"
 set s_t1 = "$&t1"

@@ -14,6 +14,7 @@ cicldoripple step bench: load step 1.0 to 1.2 mA with 20 ns edges
 .param trel=50n
 .param initcode=16
 .param ficode=8
+.param probes=1
 .include $ROOT/spice/ldo_ctrl.spice
 .include $ROOT/spice/cicldoripple.spice
 
@@ -41,13 +42,16 @@ ILOAD vout 0 PWL(0 {ilo} {tstep} {ilo} {tstep+20n} {ihi})
 XDUT vin 0 vout vref clk rstn i6 i5 i4 i3 i2 i1 i0 keep fi4 fi3 fi2 fi1 fi0 cicldoripple
 
 * probe cells on a buffered copy of the macro's VBP, on their own supply and 0.9 V drains: they
-* load nothing of the macro
+* load nothing of the macro. Only in the operating point (probes = 1): the transient runs without
+* them, 9 % faster
+.if (probes == 1)
 EVBP vbpc 0 xdut.vbp 0 1
 VINP vinp 0 {vdd}
 XPU vinp 0 vbpc vinp pu ldo_unit
 XPF vinp 0 vbpc vinp pf ldo_ffwd
 XPQ vinp 0 vbpc vinp pq ldo_frac
 XPS vinp 0 vbpc vinp ps ldo_fine
+.endif
 VPU pu 0 0.9
 VPF pf 0 0.9
 VPQ pq 0 0.9
@@ -110,6 +114,7 @@ set s_rs = "$&ratio_s"
 set s_bs = "$&beta_static"
 alterparam initcode = $s_k
 alterparam ficode = $s_w
+alterparam probes = 0
 reset
 * 2. transient: settle at 1.0 mA, step at tstep, watch 1 us after it
 tran 0.5n 3.7u 0 1n

@@ -171,6 +171,40 @@ Figures from `make logic-test` and `make logic-reset`.
   sample 2 stopped the same way 265 ns in, again 1 ns into a second evaluation. Fix: gmin 1e-11
   (10 pA a volt across each junction) in every configuration's simulator options: both decks ran
   on (as they did with rshunt 1e9). The cause inside the comparator is not found: still open.
+- **What stops the integrator** (scratch runs of `reg` at the three corners and four loads,
+  schematic, each on a scratch configuration; 12 runs each). "Cause unrecorded" is ngspice's
+  answer when no node fails the convergence test by a number: with `ngdebug` set at a pause just
+  before a stop, the stop printed a NaN solution ("node vref is nan", the first node in its
+  order), and the step then fell to 1.25e-21 s without one converged point. With looser step
+  control the stops come often: chgtol 1e-13 (1.8 times faster) stopped 5 runs of 12, XSPICE's
+  truncation tolerance raised from the 1 that any A device imposes to ngspice's default 7 (`set
+  xtrtol=7`, 2.15 times faster; at tt, 1 mA the same 45 decisions, ripple within 0.02 mV, mean
+  within 0.23 mV over 32 cycles) 5 of 12, the same with rshunt 1e9 7 of 12. At each, one thing
+  changed in a scratch copy did not stop it: PSP's induced-gate-noise switch off in a copy of the
+  kit's cards (swign 0: 5 of 12), a 0.4/0.6 VIN band on the controller's input bridges (7 of 12),
+  ideal resistors in the clock buffer's delay stages (4 of 12), its 0.15 um devices at 0.3 um
+  (2 of 12). The stops fall from 1.2 to 11.3 ns into a cycle, most in cycles with a second
+  evaluation; which element first returns the NaN is not found. PSP103 reads no gmin (only the
+  kit's resistor model does), so gmin 1e-11 acts by moving the trajectory, not on a junction.
+  At ngspice's default step control `reg`, `mean` and `step` ran without a stop in the last two
+  CI runs (78 regulator runs each); it stays, and the budget is sought in cycles and devices.
+- **Fewer simulated cycles and devices for the CI budget** (`signoff sim`, tt, schematic, each
+  against the CI run of 0600e01): the four probe cells of `reg`, `mean` and `step` now exist only in
+  the operating point (`.if`), 9 % faster, `reg` at 1 mA ripple 9.2304 against 9.2321 mV, mean
+  0.1746 against 0.173 mV, ground current 47.242 against 47.239 uA; `mean` settles 16 cycles, not 24
+  (the loop model puts its mean within 1.9 mV of 150 + 64 cycles over the corners, loads, +/-2 mV of
+  offset and a preset 1 code off; 24 gave 1.5 mV; the 20 tt runs read -2.0 to +2.0 mV); `ffwd_beta`,
+  with no comparator, caps its step at 1 ns, not 100 ps (4.8 times faster; figures within 0.004 at
+  the three corners, the extracted branch too). Tried and not kept: `startup` paused 5 us after the
+  release and ended there when VOUT had held the band for the 2 us before (settle 0.924 us, the
+  same; 350 cycles, not 600), but a departure from the band between 5 and 10 us would then pass, the
+  case the bench's last-2-us test was made for (second review, case 5); `cmp_offset` at a 200 ps cap
+  (1.6 times faster, offsets within 0.005 mV at tt) stopped with "timestep too small" with both
+  drawn cells extracted; `step` after 80 cycles of settle in place of 130 read the same undershoot
+  (30.5 mV) but its keeper word wrapped from 19 to 2 after the step, where 130 cycles leave 20 ->
+  21, so the bench's state was no longer the settled one; two second evaluations in eight cycles in
+  place of four (half the extra points) let 9 of 216 model windows slip against 0 (`keeper_study.tcl
+  hold`, EV_PERIOD 8).
 - **Crossing corners, once, outside CI** (schematic, nominal; `signoff sim` on a scratch
   configuration with the locked rows and four corners: ss_cold ss 1.08 V -20 C wcs passives,
   ff_hot_low ff 1.08 V 85 C bcs, ff_wcs ff 1.32 V -20 C wcs, ss_bcs ss 1.08 V 85 C bcs; `unit`,
