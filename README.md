@@ -35,14 +35,14 @@ comparator's threshold alone.
 
 ## Results
 
-Figures of `signoff run` in the CI run of commit 0600e01, worst over each corner's runs; met unless marked. 'Schematic' means every cell simulated from its SPICE netlist.
+Figures of `signoff run` in the CI run of commit 395db10, worst over each corner's runs; met unless marked. 'Schematic' means every cell simulated from its SPICE netlist.
 
 | row | limit | tt | ss_hot | ff_cold | netlist |
 |---|---|---|---|---|---|
 | limit-cycle mode, 0.1 / 0.5 / 1 / 2 mA | ≤ 1 | 1 | 1 | 1 | schematic |
 | ripple at 1 mA (mV) | ≤ 20 (stretch ≤ 10) | 9.2 | 8.0 | 12.7 (stretch missed) | schematic |
-| mean VOUT − VREF, 4 loads × 5 mismatch samples (mV) | ±20 | -3.5 to 2.6 | -2.1 to 2.0 | -2.2 to 3.6 | schematic |
-| VOUT − VREF at 1 mA (mV) | ±20 | 0.17 | 0.04 | 0.24 | schematic |
+| mean VOUT − VREF, 4 loads × 5 mismatch samples (mV) | ±20 | -2.0 to 2.0 | -2.4 to 1.8 | -2.0 to 2.5 | schematic |
+| VOUT − VREF at 1 mA (mV) | ±20 | 0.17 | 0.06 | 0.24 | schematic |
 | ground current at 1 mA (µA) | ≤ 50 | 47.2 | — | — | schematic |
 | undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.1 | 23.1 | 34.5 | schematic |
 | start-up after reset (µs) | ≤ 10 | 0.92 | 0.79 | 0.94 | schematic |

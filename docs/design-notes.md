@@ -204,7 +204,9 @@ Figures from `make logic-test` and `make logic-reset`.
   (30.5 mV) but its keeper word wrapped from 19 to 2 after the step, where 130 cycles leave 20 ->
   21, so the bench's state was no longer the settled one; two second evaluations in eight cycles in
   place of four (half the extra points) let 9 of 216 model windows slip against 0 (`keeper_study.tcl
-  hold`, EV_PERIOD 8).
+  hold`, EV_PERIOD 8). The CI run of 395db10 (these cuts) took 278.3 core-minutes against 385.8: reg
+  84, mean 73, startup 55, cmp_offset 20 and 25 (ldo_cmp), step 19, the rest 5; the budget of 200 is
+  still missed.
 - **Crossing corners, once, outside CI** (schematic, nominal; `signoff sim` on a scratch
   configuration with the locked rows and four corners: ss_cold ss 1.08 V -20 C wcs passives,
   ff_hot_low ff 1.08 V 85 C bcs, ff_wcs ff 1.32 V -20 C wcs, ss_bcs ss 1.08 V 85 C bcs; `unit`,
