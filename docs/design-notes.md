@@ -313,3 +313,11 @@ schematic (30, 30 and 10 mismatch samples).
   Magic's netlist writer hung on partial via strips from the generator: the script draws those
   vias. On the extracted first comparator (tt, 30 samples) the offset sigma was 1.52 mV against
   1.75 mV on the schematic.
+- **The models configuration now simulates both drawn cells extracted in every bench.** Before
+  switching, `reg` at tt, 1 mA with both extracted (a scratch configuration): mode 1, ripple
+  9.26 mV, mean +0.25 mV, ground current 48.76 uA against 47.24 uA on the schematics (the drawn
+  comparator's wiring). The branch's one-unit fault patched only the schematic, which the benches
+  no longer simulate: its patch now leaves branch B's unit out of the drawing too, and beta reads
+  1.00 under it at all three corners (`signoff run --only faults`). A scratch check with stand-in
+  decks showed that signoff judges a models configuration's rows with some cells drawn and others
+  not; the analog configurations still hold theirs open (their `tool:` rows).
