@@ -58,7 +58,9 @@ Figures of `signoff run` in the CI run of commit 395db10, worst over each corner
 
 Not covered by a row: a load release from 2 to 0.1 mA lifts VOUT 407 mV above VREF for about 2 us
 at ff_cold, since the register sheds one unit a clock (`reg` variant, schematic, once outside
-CI; design notes). What is not met or not built yet is listed in `signoff/pending`.
+CI; design notes). Outside the three sign-off corners, at ff devices, 1.32 V, -20 C with
+worst-case passives, the loop slips at 2 mA (11 slips in 64 cycles, ripple 16.6 mV; `reg`,
+schematic, once outside CI). What is not met or not built yet is listed in `signoff/pending`.
 
 ## Using it
 
