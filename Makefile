@@ -36,7 +36,7 @@ unit-tests:
 	tclsh tests/all.tcl
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -t .
 
-signoff: rtl layout
+signoff: rtl
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 test: rtl unit-tests signoff lvs

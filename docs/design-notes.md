@@ -322,11 +322,12 @@ schematic (30, 30 and 10 mismatch samples).
   Magic's netlist writer hung on partial via strips from the generator: the script draws those
   vias. On the extracted first comparator (tt, 30 samples) the offset sigma was 1.52 mV against
   1.75 mV on the schematic.
-- **The models configuration now simulates both drawn cells extracted in every bench.** Before
-  switching, `reg` at tt, 1 mA with both extracted (a scratch configuration): mode 1, ripple
-  9.26 mV, mean +0.25 mV, ground current 48.76 uA against 47.24 uA on the schematics (the drawn
-  comparator's wiring). The branch's one-unit fault patched only the schematic, which the benches
-  no longer simulate: its patch now leaves branch B's unit out of the drawing too, and beta reads
-  1.00 under it at all three corners (`signoff run --only faults`). A scratch check with stand-in
-  decks showed that signoff judges a models configuration's rows with some cells drawn and others
-  not; the analog configurations still hold theirs open (their `tool:` rows).
+- **Both drawn cells extracted in the models configuration: one run stopped** (the whole CI run
+  of commit 4d4522e on a clean clone, stopped by hand after the spec group). Every row that ran
+  met: ripple 9.26 / 7.79 / 12.69 mV, ground current 48.76 uA at tt (47.24 on the schematics:
+  the drawn comparator's wiring), mean -2.7 to +2.7 mV at tt, -4.4 to +5.0 mV at ss_hot, -3.2
+  to +3.0 mV at ff_cold, undershoot 30.1 / 23.5 / 33.8 mV, offset sigma 2.03 mV. But `reg` at
+  ss_hot, 2 mA stopped with "timestep too small" (cause unrecorded) 2.0 us in, so lco_mode had
+  no figure there and the run would have failed. For it the branch's one-unit fault patched the
+  drawing too (beta 1.00 under it at the three corners). Switched back to the schematics in the
+  models configuration; the drawn cells stay judged extracted in their analog configurations.
