@@ -223,12 +223,13 @@ Figures from `make logic-test` and `make logic-reset`.
 - **At the crossing ff_wcs the regulator slips at 2 mA** (`reg` at 0.5 and 2 mA at the four
   crossings, schematic, once, outside CI, a scratch configuration with those corners). All met
   lco_mode but ff_wcs at 2 mA: 11 slips in the window (lco_mode 1.21, ripple 16.6 mV), the keeper
-  word climbing from the preset 7 to 21; with 400 cycles of settle, 12 slips and word 22 of 23.
-  Iu there is the lowest of all (46.6 uA), and the word's climb (15 sixteenths) says the loop
-  needs about 0.9 Iu more than the preset gives, so in effect the register code is one unit low,
-  and the keeper climbs toward its top instead of letting the slips move the register. Not mended yet (pending: crossings); candidates are an
-  escape that moves the register by one unit when the word sits at its top, or a preset from the
-  dynamic rather than the static unit current.
+  word climbing from the preset 7 to 21; with 400 cycles of settle, 12 slips and word 22 of 23. Iu
+  there is the lowest of all (46.6 uA), and the word's climb (15 sixteenths) says the loop needs
+  about 0.9 Iu more than the preset gives, so in effect the register code is one unit low, and the
+  keeper climbs toward its top instead of letting the slips move the register: the same lack of
+  range above as at 1 mA at the 1.08 V crossings (the entry above), here at 1.32 V. Not mended yet
+  (pending: crossings); candidates are an escape that moves the register by one unit when the word
+  sits at its top, or a preset from the dynamic rather than the static unit current.
 - **From a keeper word of 0 the regulator finds mode 1 well inside the settle** (design review
   R17; `reg` at ff_cold, 0.1 and 2 mA, FINE_INIT = 0 and the bench's own INIT, schematic, once
   outside CI). No slip in the 64-cycle window after 150 cycles; the last slip came 20 cycles after
