@@ -7,13 +7,14 @@ cicldoripple cmp_offset bench: comparator offset, delay and current with its rea
 * driven from a slow ramp through 1 kohm, so that the kickback sees the macro's own impedances on
 * both inputs (design review R9). UP is loaded by the feed-forward branch ldo_ffwd, the
 * controller's input and the wire; CLK by the controller's clock input and the wire.
-* Phase 1 (0 to 135 ns): VFB at 0.885 V, VREF stepped to 0.877 / 0.893 V on each clock fall, so
+* Phase 1 (0 to 135 ns): VFB at 0.89 V, VREF stepped to 0.882 / 0.898 V on each clock fall, so
 * that UP toggles on every rising edge with 8 mV of overdrive less the sample's offset (5 to
 * 10 mV at the offsets met): cmp_delay_ns, and the currents of a mode-1 toggle pattern
 * (cmp_iq_ua, clkbuf_iq_ua), clk_edge_ps. Each UP edge is looked for in its own clock period
 * only, so an edge that did not come fails its measure instead of timing a later one.
-* Phase 2 (from 160 ns): VREF = 0.9 V; VFB ramps from -12 mV to +12 mV about VREF in 0.6 us
-* (0.8 mV a clock, over 5 sigma of offset each way; the step adds 0.16 mV rms to the offset)
+* Phase 2 (from 160 ns): VREF = 0.9 V; VFB ramps from -10 mV to +10 mV about VREF in 0.5 us
+* (0.8 mV a clock; 3.3 sigma at the 3 mV limit each way, 1.8 times the largest of the last 30
+* extracted samples, 5.6 mV; the step adds 0.16 mV rms to the offset)
 * and back; offset2_diff_mv is the second evaluation's threshold (from UP2) minus the first's,
 * the systematic difference the keeper sees. The ramp source leads by the pin's R*C (1 kohm * 400.5 pF) so the pin
 * itself moves as a clean triangle. The decision flips once each way; at each flip the
@@ -23,8 +24,8 @@ cicldoripple cmp_offset bench: comparator offset, delay and current with its rea
 .param tper=20n
 * ramp: start, half-period, half-span, pin time constant
 .param tr0=160n
-.param trmp=0.6u
-.param vspan=12m
+.param trmp=0.5u
+.param vspan=10m
 .param vcm0=0.9
 * phase 1 step on VREF either side of VFB
 .param vstep=8m

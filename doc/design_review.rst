@@ -123,7 +123,7 @@ and its figures are in the design notes, **open** means it is listed in ``signof
      - the band formulas do not hold at every corner
      - medium
      - tph chosen on the model at every corner; tph from an RC that follows R_z C
-     - ``model/keeper_study.tcl`` phase table, recorded; the noise estimate from ``.noise``, open
+     - ``model/keeper_study.tcl`` phase table, recorded; ``cmp_noise`` (an estimate from the pair's gm, not ``.noise``) and the model held at that noise, recorded; thin at ff_cold
    * - C1
      - keeper locked high after a drop from 2 mA to 0.1 mA
      - high

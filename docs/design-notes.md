@@ -184,10 +184,34 @@ Figures from `make logic-test` and `make logic-reset`.
   kit's cards (swign 0: 5 of 12), a 0.4/0.6 VIN band on the controller's input bridges (7 of 12),
   ideal resistors in the clock buffer's delay stages (4 of 12), its 0.15 um devices at 0.3 um
   (2 of 12). The stops fall from 1.2 to 11.3 ns into a cycle, most in cycles with a second
-  evaluation; which element first returns the NaN is not found. PSP103 reads no gmin (only the
+  evaluation (the entry below traces one to its start). PSP103 reads no gmin (only the
   kit's resistor model does), so gmin 1e-11 acts by moving the trajectory, not on a junction.
   At ngspice's default step control `reg`, `mean` and `step` ran without a stop in the last two
   CI runs (78 regulator runs each); it stays, and the budget is sought in cycles and devices.
+- **Why the integrator stops: a diverging Newton attempt in the comparator's regeneration**
+  (`reg` at tt, 2 mA with `set xtrtol=7`, which stops 0.48 us in, 33 s of one core; scratch runs
+  with a debugging wrapper around the kit's OSDI models that prints each evaluation's terminal
+  voltages and any non-finite result; the wrapper is not part of the project). The last accepted
+  point lies 0.886 ns after a clock edge; the next attempt, a 149 ps step across the regeneration
+  of the StrongARM latch, does not converge: in its first iteration OA and OB jump to +6.8 and
+  -8.3 V, later to +/-210 V and -16 kV, and after 100 iterations (ngspice raises any `itl4` below
+  100 to 100, so `itl4` 4 or 6 changed nothing) an iterate of 6.7 MV on the keeper cells' gate
+  nodes makes PSP return a non-finite current. ngspice then cuts the step by 8 and starts the next
+  attempt from that last iterate, not from the last accepted point (no predictor; OSDI models read
+  the previous iterate, where the built-in ones extrapolate their own states), so every retry is
+  NaN from its first iteration, down to 1.25e-21 s. PSP103 through OSDI limits no junction or gate
+  voltage between iterations, which the built-in SPICE models do. The same kind of attempt, +/-30 V
+  in the latch at 103 ns, converged on a smaller step. Not the solver: with Sparse in place of KLU,
+  at xtrtol 7, the 12 runs stopped 5 times (all four at ss_hot, ff_cold at 0.5 mA); at tt, 2 mA
+  that run took 5.6 min, where KLU and Sparse at the default step control took 8.6 and 9.2.
+  XSPICE's truncation tolerance of 1 keeps the steps across each regeneration short enough; it
+  stays, so the per-cycle speed-up the budget assumes is out of reach with these tools and this
+  comparator until such steps are kept short in some other way. Tried: breakpoints every 0.1 ns
+  from 0.2 to 2.6 ns after each rising edge (a bench PWL source into a resistor), with xtrtol 7,
+  to shorten the steps across the first evaluation alone: the tt, 2 mA deck ran through (5.3 min
+  against 8.6), but 3 of the 12 runs stopped, 5.0 and 7.6 ns into a cycle (second evaluations)
+  and 11.3 ns (the UP latch after the falling edge, an iterate putting UPB at +697 V). Attempts
+  diverge wherever a latch flips, so such windows would cover most of the cycle.
 - **Fewer simulated cycles and devices for the CI budget** (`signoff sim`, tt, schematic, each
   against the CI run of 0600e01): the four probe cells of `reg`, `mean` and `step` now exist only in
   the operating point (`.if`), 9 % faster, `reg` at 1 mA ripple 9.2304 against 9.2321 mV, mean
@@ -207,6 +231,12 @@ Figures from `make logic-test` and `make logic-reset`.
   hold`, EV_PERIOD 8). The CI run of 395db10 (these cuts) took 278.3 core-minutes against 385.8: reg
   84, mean 73, startup 55, cmp_offset 20 and 25 (ldo_cmp), step 19, the rest 5; the budget of 200 is
   still missed.
+- **`cmp_offset` ramps +/-10 mV in place of +/-12 mV** (the same 0.8 mV a clock; 1.18 us in place
+  of 1.38 us, 14 % fewer cycles): the 30 samples at tt read 1.79 mV of sigma with the schematic
+  comparator and 2.01 mV extracted (`signoff sim`, both configurations), against 1.81 and 2.03 in
+  the CI run of 1263f06. The largest offset of those extracted samples was 5.6 mV; +/-10 mV is 3.3
+  sigma at the 3 mV limit, and a sample past it gives no threshold, so the row fails rather than
+  passes.
 - **Crossing corners, once, outside CI** (schematic, nominal; `signoff sim` on a scratch
   configuration with the locked rows and four corners: ss_cold ss 1.08 V -20 C wcs passives,
   ff_hot_low ff 1.08 V 85 C bcs, ff_wcs ff 1.32 V -20 C wcs, ss_bcs ss 1.08 V 85 C bcs; `unit`,
@@ -230,6 +260,34 @@ Figures from `make logic-test` and `make logic-reset`.
   range above as at 1 mA at the 1.08 V crossings (the entry above), here at 1.32 V. Not mended yet
   (pending: crossings); candidates are an escape that moves the register by one unit when the word
   sits at its top, or a preset from the dynamic rather than the static unit current.
+- **A carry at the keeper word's ends was tried for the ff_wcs slips and not kept** (the loop
+  model, `make model`, ff_wcs-like parameters: Iu 45.7 uA, R_z 143 ohm, C +10 %, 2 mA, the bench's
+  preset 41 units and word 7; one seed each). The rule: outside the escape a word asked past 23
+  (or below 0) trades 16 sixteenths for one register unit on the next cycle of the other
+  decision, where the register holds; RTL, reference model, logic cases and the two known cases
+  all passed. But in the model the loop balances from that preset with or without it (word 5 or
+  6, no slip), and with a systematic warning bias (second threshold minus first) of +2 mV the
+  keeper without the carry sits at 23 with 6 to 8 slips in the window, with it 13 to 14 (it
+  carries again and again); -2 mV: 16 slips either way, +/-1 mV: none. So the transistor run's
+  climb to 23 looks like such a bias, not a missing range; the ramp bench reads only +0.30 mV at
+  ff_wcs (`cmp_offset`, crossing run), so the bias would come from inside the loop (kickback or
+  the sample's timing against the bank's lead). Reverted; the crossing stays pending until the
+  model has each corner's measured parameters.
+- **`mean` with KEEP = 0 (no second evaluations) would move the mean by up to 3.1 mV** (design
+  review R19 allows it below 1 mV; the loop model, 16 + 16 cycles, three corners, four loads,
+  offsets of 0 and +/-1 to 2 mV, presets one unit or 3 sixteenths off, against KEEP = 1: 2.5 mV
+  from the 150 + 64-cycle mean against 1.9 with the keeper). Not taken.
+- **The comparator's noise against the keeper's band** (design review R20; `cmp_noise` at the
+  three corners, schematic, and the loop model's `hold` table with that noise). `.noise` at the
+  comparator's operating point with CLK high gave 433 nV/sqrt(Hz) at 100 MHz (tt): that point is
+  the latch balanced with the pair at 5 mV of V_DS, the end of an evaluation, not its first phase.
+  So `cmp_noise` estimates the pair's thermal noise integrated over the first phase instead (gm
+  of each half from the transient, t_int to XA 0.3 V down, gamma 1): 0.29, 0.32 and 0.27 mV rms
+  at tt, ss_hot and ff_cold (gm of a side 1.12, 0.69, 1.61 mS; t_int 174, 284, 121 ps). The
+  keeper's runs had assumed 0.25 mV. With each corner's figure the model holds all 216 windows
+  (presets -1, 0, +1 sixteenths, six seeds, four loads); with 0.32 mV everywhere ff_cold lets 3
+  of 72 slip, with 0.45 mV 7. The estimate leaves out the latch's and the tail's noise, so the
+  margin at ff_cold is thin (pending: noise_estimate).
 - **From a keeper word of 0 the regulator finds mode 1 well inside the settle** (design review
   R17; `reg` at ff_cold, 0.1 and 2 mA, FINE_INIT = 0 and the bench's own INIT, schematic, once
   outside CI). No slip in the 64-cycle window after 150 cycles; the last slip came 20 cycles after
