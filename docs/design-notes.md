@@ -268,11 +268,11 @@ Figures from `make logic-test` and `make logic-reset`.
   all passed. But in the model the loop balances from that preset with or without it (word 5 or
   6, no slip), and with a systematic warning bias (second threshold minus first) of +2 mV the
   keeper without the carry sits at 23 with 6 to 8 slips in the window, with it 13 to 14 (it
-  carries again and again); -2 mV: 16 slips either way, +/-1 mV: none. So the transistor run's
-  climb to 23 looks like such a bias, not a missing range; the ramp bench reads only +0.30 mV at
-  ff_wcs (`cmp_offset`, crossing run), so the bias would come from inside the loop (kickback or
-  the sample's timing against the bank's lead). Reverted; the crossing stays pending until the
-  model has each corner's measured parameters.
+  carries again and again); -2 mV: 16 slips either way at tph 4 and 6 ns, none at 8 ns; +/-1 mV:
+  none. So the transistor run's climb to 23 looks like such a bias, not a missing range; the ramp
+  bench reads only +0.30 mV at ff_wcs (`cmp_offset`, crossing run), so the bias would come from
+  inside the loop (kickback or the sample's timing against the bank's lead). Reverted; the
+  crossing stays pending until the model has each corner's measured parameters.
 - **`mean` with KEEP = 0 (no second evaluations) would move the mean by up to 3.1 mV** (design
   review R19 allows it below 1 mV; the loop model, 16 + 16 cycles, three corners, four loads,
   offsets of 0 and +/-1 to 2 mV, presets one unit or 3 sixteenths off, against KEEP = 1: 2.5 mV
