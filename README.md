@@ -35,7 +35,7 @@ comparator's threshold alone.
 
 ## Results
 
-Figures of `signoff run` in the CI run of commit 395db10, worst over each corner's runs; met unless marked. 'Schematic' means every cell simulated from its SPICE netlist.
+Figures of `signoff run` in the CI run of commit ddde2c4, worst over each corner's runs; met unless marked. 'Schematic' means every cell simulated from its SPICE netlist.
 
 | row | limit | tt | ss_hot | ff_cold | netlist |
 |---|---|---|---|---|---|
@@ -46,8 +46,8 @@ Figures of `signoff run` in the CI run of commit 395db10, worst over each corner
 | ground current at 1 mA (µA) | ≤ 50 | 47.2 | — | — | schematic |
 | undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.1 | 23.1 | 34.5 | schematic |
 | start-up after reset (µs) | ≤ 10 | 0.92 | 0.79 | 0.94 | schematic |
-| comparator offset sigma, 30 samples (mV) | ≤ 3 | 1.81 | — | — | schematic |
-| the same, comparator extracted (mV) | ≤ 3 | 2.03 | — | — | extracted comparator, schematic loads |
+| comparator offset sigma, 30 samples (mV) | ≤ 3 | 1.79 | — | — | schematic |
+| the same, comparator extracted (mV) | ≤ 3 | 2.01 | — | — | extracted comparator, schematic loads |
 | full scale at −20 / 85 °C (mA) | ≥ 2.5 | 3.41 to 3.48 | 3.20 to 3.21 | 3.59 to 3.64 | schematic |
 | feed-forward branch strength | 1.9 to 2.1 | 2.00 | 2.00 | 2.00 | schematic |
 | the same, branch extracted | 1.9 to 2.1 | 2.00 | 2.00 | 2.00 | extracted branch, schematic bias |
@@ -60,7 +60,10 @@ Not covered by a row: a load release from 2 to 0.1 mA lifts VOUT 407 mV above VR
 at ff_cold, since the register sheds one unit a clock (`reg` variant, schematic, once outside
 CI; design notes). Outside the three sign-off corners, at ff devices, 1.32 V, -20 C with
 worst-case passives, the loop slips at 2 mA (11 slips in 64 cycles, ripple 16.6 mV; `reg`,
-schematic, once outside CI). What is not met or not built yet is listed in `signoff/pending`.
+schematic, once outside CI). The comparator's input-referred thermal noise is estimated at
+0.27-0.32 mV rms over the three corners (`cmp_noise`, schematic, once outside CI; the input pair
+alone, so the whole comparator's noise is higher). That CI run took 2909 s on 8 cores, 315.1 core-minutes,
+against a budget of 200. What is not met or not built yet is listed in `signoff/pending`.
 
 ## Using it
 

@@ -277,8 +277,9 @@ Figures from `make logic-test` and `make logic-reset`.
   review R19 allows it below 1 mV; the loop model, 16 + 16 cycles, three corners, four loads,
   offsets of 0 and +/-1 to 2 mV, presets one unit or 3 sixteenths off, against KEEP = 1: 2.5 mV
   from the 150 + 64-cycle mean against 1.9 with the keeper). Not taken.
-- **The comparator's noise against the keeper's band** (design review R20; `cmp_noise` at the
-  three corners, schematic, and the loop model's `hold` table with that noise). `.noise` at the
+- **The comparator's noise against the keeper's band** (design review R20; `signoff sim` of
+  `cmp_noise` at the three corners, schematic, outside CI, since a bench with no row is not run;
+  and the loop model's `hold` table with that noise). `.noise` at the
   comparator's operating point with CLK high gave 433 nV/sqrt(Hz) at 100 MHz (tt): that point is
   the latch balanced with the pair at 5 mV of V_DS, the end of an evaluation, not its first phase.
   So `cmp_noise` estimates the pair's thermal noise integrated over the first phase instead (gm
