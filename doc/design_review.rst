@@ -90,9 +90,10 @@ and its figures are in the design notes, **open** means it is listed in ``signof
    * - R14
      - the keeper's word cannot cover its range
      - high
-     - five quarter cells, a 1/8 and a 1/16 cell: 0 to 1.44 Iu in sixteenths
-     - logic bench cases ``word_floor``, ``word_ceiling``; ``reg`` prints the cells' ratios,
-       in place
+     - five quarter cells, a 1/8 and a 1/16 cell: 0 to 1.44 Iu in sixteenths; above its top the
+       word carries four quarters into the register
+     - logic bench cases ``word_floor``, ``word_carry``; ``reg`` prints the cells' ratios,
+       in place; ``reg`` at ff_wcs, 2 mA, outside CI, recorded
    * - R15
      - the toggle term of ``lco_mode`` was off by two
      - high

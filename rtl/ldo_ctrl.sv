@@ -7,7 +7,9 @@
 // cycle (UP2); a second decision equal to the cycle's own warns that the cycle sits near a slip,
 // and the word steps away from that side; a slip steps it too. After ESC_SLIPS slips in a window
 // the keeper escapes: it steps the word up, wrapping, every ESC_EVERY cycles that saw a slip, until
-// ESC_OUT cycles in a row have none.
+// ESC_OUT cycles in a row have none. Outside the escape a word asked above WORD_MAX carries 16
+// sixteenths into the register on the next cycle decided DOWN, where the register then holds
+// instead of stepping down. At 0 the word stops: a borrow there slowed the acquisition from 0.
 module ldo_ctrl #(
     parameter int HOLD      = 4,   // cycles after reset release before the keeper acts
     parameter int WIN       = 16,  // slip window, cycles
@@ -75,11 +77,13 @@ module ldo_ctrl #(
                        : (ext[8*g + 1] & ~ext[8*g + 9]);
 
   // ?: rather than if, so that an unknown enable gives an unknown result in a four-state simulator
+  // skip: the keeper's carry holds the register for one cycle (below)
+  logic skip;
   always_ff @(posedge clk)
     if (!rst_i_n) therm <= init_th;
     else
       for (int g = 0; g < 8; g++)
-        therm[8*g +: 8] <= grp_en[g] ? nxt[8*g +: 8] : therm[8*g +: 8];
+        therm[8*g +: 8] <= (grp_en[g] & ~skip) ? nxt[8*g +: 8] : therm[8*g +: 8];
 
   // ---- keeper ----
   logic [4:0] word;
@@ -91,6 +95,7 @@ module ldo_ctrl #(
   logic       eslip;     // a slip since the last escape tick
   logic [3:0] clean;     // slip-free cycles in a row, saturating
   logic       d_last, d_last2;
+  logic       carry_p;    // a carry waiting for the next cycle decided DOWN
 
   wire        active  = keep & (hold == 5'd0);
   // a slip is a repeated decision; a third one in a row is slewing and is not counted
@@ -113,7 +118,15 @@ module ldo_ctrl #(
   wire [4:0] word_c = (word_t < 7'sd0) ? 5'd0
                     : (word_t > $signed({2'b00, word_max})) ? word_max : word_t[4:0];
   wire [4:0] word_e = (word_c >= word_max) ? 5'd0 : word_c + 5'd1;
-  wire [4:0] word_n = !active ? word : (esc_step ? word_e : word_c);
+  // carry: outside the escape a word asked above its top trades 16 sixteenths (four quarter
+  // cells) for one unit of the register on the next cycle decided DOWN, where the register would
+  // step down; the current stays within a cell ratio of where it was
+  wire        norm      = active & ~escape;
+  wire        over      = word_t > $signed({2'b00, word_max});
+  wire        carry_now = norm & carry_p & ~up_q & (word_c >= 5'd16);
+  assign      skip      = carry_now;
+  wire [4:0] word_k = carry_now ? word_c - 5'd16 : word_c;
+  wire [4:0] word_n = !active ? word : (esc_step ? word_e : word_k);
 
   wire [4:0] fine_init_c = (fine_init > word_max) ? word_max : fine_init;
 
@@ -129,7 +142,9 @@ module ldo_ctrl #(
       clean  <= 4'd0;
       d_last <= 1'b0;
       d_last2 <= 1'b1;
+      carry_p <= 1'b0;
     end else begin
+      carry_p <= norm & up_q & (over | carry_p);
       d_last <= up_q;
       d_last2 <= d_last;
       hold   <= (hold != 5'd0) ? hold - 5'd1 : hold;

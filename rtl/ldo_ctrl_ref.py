@@ -37,6 +37,7 @@ class LdoCtrlRef:
         self.escape_exits = 0
         self.escape_steps = 0
         self.wraps = 0
+        self.carries = 0
         self.word_changes = []         # (decision, word) since the last release
         self.escape_log = []           # (decision, 1 on / 0 off) since the last release
         self.decision = 0              # decisions applied since the last release
@@ -54,6 +55,7 @@ class LdoCtrlRef:
         self.since_tick = []           # slip flags of the escape cycles since the last tick
         self.clean = 0
         self.last = [1, 0]             # the two last decisions, older first
+        self.carry_p = False           # a carry waiting for the next cycle decided DOWN
 
     def in_reset(self):
         return self.sync[1] == 0
@@ -83,8 +85,8 @@ class LdoCtrlRef:
             self.escape_log = []
             self.decision = 0
         else:
-            self._register()
-            self._keeper(keep)
+            skip = self._keeper(keep)
+            self._register(skip)
         if rst_n:
             self.sync = [1, self.sync[0]]
 
@@ -95,7 +97,9 @@ class LdoCtrlRef:
         self.ev2 = int(bool(keep) and self.phase < 2)
         self.phase = (self.phase + 1) % EV_PERIOD
 
-    def _register(self):
+    def _register(self, skip):
+        if skip:
+            return
         if self.up_q:
             self.count = min(self.count + 1, UNITS)
         else:
@@ -133,8 +137,16 @@ class LdoCtrlRef:
 
         # the word steps away from a warning's side, and outside the escape toward a slip's side
         delta = warn + (SLIP_STEP if slip and not self.escape else 0)
-        word = self.word + delta if d else self.word - delta
-        word = min(max(word, 0), WORD_MAX)
+        word_t = self.word + delta if d else self.word - delta
+        word = min(max(word_t, 0), WORD_MAX)
+        # outside the escape a word asked above its top trades 16 sixteenths for one unit of the
+        # register on the next cycle decided DOWN, where the register holds
+        norm = active and not self.escape
+        carry_now = norm and self.carry_p and not d and word >= 16
+        if carry_now:
+            word -= 16
+            self.carries += 1
+        self.carry_p = norm and d and (word_t > WORD_MAX or self.carry_p)
         if step:
             word = 0 if word == WORD_MAX else word + 1
         if active:
@@ -153,6 +165,7 @@ class LdoCtrlRef:
         self.escape = escape
         self.window = window
         self.clean = 0 if slip else min(self.clean + 1, 15)
+        return carry_now
 
     # outputs
     def therm(self):

@@ -184,11 +184,20 @@ def main():
         g.reset(30, 2)
         g.ups(mode1(60), [0] * 60)
         g.aim(g.case_words[-30:] == [0] * 30, "the word did not hold at 0")
-        g.case("word_ceiling")
+        # above its top the word carries 16 sixteenths into the register on the next cycle
+        # decided DOWN, where the register holds
+        g.case("word_carry")
         g.reset(30, 20)
-        g.ups(mode1(60), [1] * 60)
-        g.aim(g.case_words[-30:] == [WORD_MAX] * 30, "the word did not hold at 23")
+        carries = m.carries
+        counts = []
+        for k in range(160):
+            g.cycle(up=mode1(1, k)[0], up2=1)
+            counts.append(m.count)
+        g.aim(m.carries > carries and max(g.case_words) <= WORD_MAX and min(g.case_words) <= 8,
+              "the word did not carry at its top")
+        g.aim(max(counts) > 32, "the register did not step up through the carries")
         g.case("escape_wraps")
+        g.reset(30, 22)
         wraps = m.wraps
         g.ups(mode1(8, 0) + mode2(40, 2) + mode1(30))
         g.aim(m.wraps > wraps and not m.escape, "no wrap in the escape")

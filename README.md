@@ -14,7 +14,8 @@ a word of sixteenths of a unit (five quarter cells, a 1/8 and a 1/16 cell). On t
 four the comparator decides a second time, about 4 ns after the edge, into a latch of its own.
 A second decision equal to the cycle's own means the cycle sits near a slip, and the word steps
 away from that side. A slip steps it too, and after three slips in sixteen cycles the keeper
-scans the word until mode 1 holds. The keeper is never a trim: VOUT's setpoint is the
+scans the word until mode 1 holds. A word asked above its top carries four quarters into the
+register. The keeper is never a trim: VOUT's setpoint is the
 comparator's threshold alone.
 
 ```
@@ -59,8 +60,8 @@ Figures of `signoff run` in the CI run of commit ddde2c4, worst over each corner
 Not covered by a row: a load release from 2 to 0.1 mA lifts VOUT 407 mV above VREF for about 2 us
 at ff_cold, since the register sheds one unit a clock (`reg` variant, schematic, once outside
 CI; design notes). Outside the three sign-off corners, at ff devices, 1.32 V, -20 C with
-worst-case passives, the loop slips at 2 mA (11 slips in 64 cycles, ripple 16.6 mV; `reg`,
-schematic, once outside CI). The comparator's input-referred thermal noise is estimated at
+worst-case passives, the loop slipped at 2 mA (11 slips in 64 cycles) until the keeper's carry;
+with it, no slip and 11.8 mV of ripple (`reg`, schematic, once outside CI, not yet a CI row). The comparator's input-referred thermal noise is estimated at
 0.27-0.32 mV rms over the three corners (`cmp_noise`, schematic, once outside CI; the input pair
 alone, so the whole comparator's noise is higher). That CI run took 2909 s on 8 cores, 315.1 core-minutes,
 against a budget of 200. What is not met or not built yet is listed in `signoff/pending`.

@@ -75,7 +75,7 @@ holding (windows with a slip, of 72 a corner):
   ideal comparator, no noise: tt 0/72 ss_hot 0/72 ff_cold 0/72  (total 0/216)
   noise 0.25 mV, no pull: tt 0/72 ss_hot 0/72 ff_cold 0/72  (total 0/216)
   noise, dvos2 -0.85 mV: tt 1/72 ss_hot 3/72 ff_cold 17/72  (total 21/216)
-  noise, dvos2 +0.85 mV: tt 0/72 ss_hot 3/72 ff_cold 7/72  (total 10/216)
+  noise, dvos2 +0.85 mV: tt 1/72 ss_hot 3/72 ff_cold 7/72  (total 11/216)
   as measured (cmp_offset): tt 0/72 ss_hot 0/72 ff_cold 0/72  (total 0/216)
   as measured, pull 1.8 mV (no XA/XB precharge, no buffers): tt 0/72 ss_hot 0/72 ff_cold 1/72  (total 1/216)
 second evaluation's phase, as measured otherwise (windows with a slip):
@@ -90,7 +90,7 @@ acquisition (windows with a slip after 500 cycles):
 ```
 
 The measured comparator holds every window. A systematic difference of 0.85 mV between the two
-evaluations would let 10 to 21 of 216 slip, mostly at ff_cold, where the units' output
+evaluations would let 11 to 21 of 216 slip, mostly at ff_cold, where the units' output
 conductance absorbs almost nothing. From a word of 0 the keeper finds mode 1 within 500 cycles
 in 34 of 36 starts; after a drop from 2 to 0.1 mA at ss_hot it still slips in 3 of 3, which
 stays open (the transistor runs of both are listed in `signoff/pending`).
@@ -260,19 +260,30 @@ Figures from `make logic-test` and `make logic-reset`.
   range above as at 1 mA at the 1.08 V crossings (the entry above), here at 1.32 V. Not mended yet
   (pending: crossings); candidates are an escape that moves the register by one unit when the word
   sits at its top, or a preset from the dynamic rather than the static unit current.
-- **A carry at the keeper word's ends was tried for the ff_wcs slips and not kept** (the loop
-  model, `make model`, ff_wcs-like parameters: Iu 45.7 uA, R_z 143 ohm, C +10 %, 2 mA, the bench's
-  preset 41 units and word 7; one seed each). The rule: outside the escape a word asked past 23
-  (or below 0) trades 16 sixteenths for one register unit on the next cycle of the other
-  decision, where the register holds; RTL, reference model, logic cases and the two known cases
-  all passed. But in the model the loop balances from that preset with or without it (word 5 or
-  6, no slip), and with a systematic warning bias (second threshold minus first) of +2 mV the
-  keeper without the carry sits at 23 with 6 to 8 slips in the window, with it 13 to 14 (it
-  carries again and again); -2 mV: 16 slips either way at tph 4 and 6 ns, none at 8 ns; +/-1 mV:
-  none. So the transistor run's climb to 23 looks like such a bias, not a missing range; the ramp
-  bench reads only +0.30 mV at ff_wcs (`cmp_offset`, crossing run), so the bias would come from
-  inside the loop (kickback or the sample's timing against the bank's lead). Reverted; the
-  crossing stays pending until the model has each corner's measured parameters.
+- **At the crossing ff_wcs the keeper ran out of range above; a carry into the register mends
+  it** (`reg` at ff_wcs, 2 mA, schematic, outside CI, with UP2 and EV2 traced; the loop model).
+  Counting warnings (a second decision equal to the cycle's own) showed no bias of the early
+  evaluation where the word lies inside its range: at tt and ff_cold, 2 mA, 17/17 and 11/12
+  warnings in UP/DOWN cycles over the window; at ff_wcs 28 against 19 in the settle while the
+  word climbed from 7 to 23, and there it stuck. With the bench's register preset one unit higher
+  (42 in place of 41) the same run held mode 1 without a slip (word 9, ripple 10.7 mV): above
+  register 41 the loop needed more than the word's 1.44 units reach, and the register moves only
+  by slips, which came in pairs (`1100`) and cancelled. At ff_cold, 2 mA the
+  same climb (12 to 22) ended in the escape's wrap to 1, after which the word settled at 12 to 15
+  (the slowest settle of `reg`'s runs). Fix: outside the escape a word asked above 23 carries
+  16 sixteenths (four quarter cells) into the register on the next cycle decided DOWN, where the
+  register holds instead of stepping down, so the current stays within a cell ratio (0.248-0.253
+  a quarter) of where it was. Then ff_wcs, 2 mA held mode 1 (no slip, ripple 11.8 mV, word 9),
+  and at 1 mA at ff_hot_low and ss_bcs, where the word had sat at 23 with the mean 2.0-2.4 mV
+  low, the word settled at 10 and the mean within 0.06 mV (those runs had the borrow below too,
+  which never acted in them; ff_cold, tt and ss_hot at 2 mA read as in the CI run of ddde2c4). The loop model with
+  the carry repeats `make keeper-study`'s holding and phase tables (one more window at +0.85 mV,
+  tt) and its acquisition table exactly. A borrow at 0 as well (16 sixteenths back, the register
+  holding on the next UP cycle) was not kept: in the model it let 3 of 12 starts from word 0 at tt
+  and ff_cold slip (0 before), 5 of 12 at ss_hot (2), and the drop from 2 to 0.1 mA slip at tt and
+  ff_cold (0 of 3 before; ss_hot 0 of 3 against 3). Before the carry, tried on the model alone
+  with ff_wcs-like parameters, a +2 mV bias of the second threshold made it carry again and again
+  (13-14 slips against 6-8); the measured warnings show no such bias.
 - **`mean` with KEEP = 0 (no second evaluations) would move the mean by up to 3.1 mV** (design
   review R19 allows it below 1 mV; the loop model, 16 + 16 cycles, three corners, four loads,
   offsets of 0 and +/-1 to 2 mV, presets one unit or 3 sixteenths off, against KEEP = 1: 2.5 mV
