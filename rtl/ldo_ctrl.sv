@@ -76,9 +76,9 @@ module ldo_ctrl #(
       grp_en[g] = up_q ? (ext[8*g]     & ~ext[8*g + 8])
                        : (ext[8*g + 1] & ~ext[8*g + 9]);
 
-  // ?: rather than if, so that an unknown enable gives an unknown result in a four-state simulator
   // skip: the keeper's carry holds the register for one cycle (below)
   logic skip;
+  // ?: rather than if, so that an unknown enable gives an unknown result in a four-state simulator
   always_ff @(posedge clk)
     if (!rst_i_n) therm <= init_th;
     else
