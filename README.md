@@ -36,7 +36,7 @@ comparator's threshold alone.
 
 ## Results
 
-Figures of `signoff run` in the CI run of commit ddde2c4, worst over each corner's runs; met unless marked. 'Schematic' means every cell simulated from its SPICE netlist.
+Figures of `signoff run` in the CI run of commit 237968f, worst over each corner's runs; met unless marked. 'Schematic' means every cell simulated from its SPICE netlist.
 
 | row | limit | tt | ss_hot | ff_cold | netlist |
 |---|---|---|---|---|---|
@@ -57,14 +57,15 @@ Figures of `signoff run` in the CI run of commit ddde2c4, worst over each corner
 | unknown outputs after reset | 0 | 0 | — | — | RTL |
 | model agreement, LCO map, routed controller | — | pending | | | not built yet (`signoff/pending`) |
 
-Not covered by a row: a load release from 2 to 0.1 mA lifts VOUT 407 mV above VREF for about 2 us
-at ff_cold, since the register sheds one unit a clock (`reg` variant, schematic, once outside
-CI; design notes). Outside the three sign-off corners, at ff devices, 1.32 V, -20 C with
-worst-case passives, the loop slipped at 2 mA (11 slips in 64 cycles) until the keeper's carry;
-with it, no slip and 11.8 mV of ripple (`reg`, schematic, once outside CI, not yet a CI row). The comparator's input-referred thermal noise is estimated at
-0.27-0.32 mV rms over the three corners (`cmp_noise`, schematic, once outside CI; the input pair
-alone, so the whole comparator's noise is higher). That CI run took 2909 s on 8 cores, 315.1 core-minutes,
-against a budget of 200. What is not met or not built yet is listed in `signoff/pending`.
+Not covered by a row: a load release from 2 to 0.1 mA lifts VOUT 407 mV above VREF for about 2 us at
+ff_cold, since the register sheds one unit a clock (`reg` variant, schematic, once outside CI;
+design notes). Outside the three sign-off corners, at ff devices, 1.32 V, -20 C with worst-case
+passives, the loop slipped at 2 mA (11 slips in 64 cycles) until the keeper's carry; with it, no
+slip and 11.8 mV of ripple (`reg`, schematic, once outside CI, not yet a CI row). The comparator's
+input-referred thermal noise is estimated at 0.27-0.32 mV rms over the three corners (`cmp_noise`,
+schematic, once outside CI; the input pair alone, so the whole comparator's noise is higher). That
+CI run took 2719 s on 8 cores, 293.4 core-minutes, against a budget of 200. What is not met or not
+built yet is listed in `signoff/pending`.
 
 ## Using it
 
