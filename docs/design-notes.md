@@ -245,8 +245,8 @@ Figures from `make logic-test` and `make logic-reset`.
   than the sign-off corners' 50.0-56.8 uA, since devices and passives pull it opposite ways; full
   scale is lowest at ff_wcs (2.93 mA at 85 C), phase margin there 68.0 deg (ff_cold's 62.4 stays
   the worst); the comparator is slowest at ss_cold (1.73 ns). All eight `reg` runs held mode 1
-  without a slip, ripple 8.1-9.2 mV at 1 mA, mean within 2.5 mV. Not mended yet: at 1 mA at
-  ff_hot_low and ss_bcs the keeper's word climbed from the bench's preset (19, 17) to its top
+  without a slip, ripple 8.1-9.2 mV at 1 mA, mean within 2.5 mV. Mended later by the keeper's
+  carry (two entries below): at 1 mA at ff_hot_low and ss_bcs the keeper's word climbed from the bench's preset (19, 17) to its top
   (23) and stayed there, the mean 2.4 and 2.0 mV low. The preset undershoots at 1.08 V, likely
   because VBP rises 3-7 mV while UP toggles (`ffwd_beta`'s iu_dyn_ratio 0.98), which the preset
   corrects only for the branch; at such loads the keeper has no range left above.
@@ -257,9 +257,8 @@ Figures from `make logic-test` and `make logic-reset`.
   there is the lowest of all (46.6 uA), and the word's climb (15 sixteenths) says the loop needs
   about 0.9 Iu more than the preset gives, so in effect the register code is one unit low, and the
   keeper climbs toward its top instead of letting the slips move the register: the same lack of
-  range above as at 1 mA at the 1.08 V crossings (the entry above), here at 1.32 V. Not mended yet
-  (pending: crossings); candidates are an escape that moves the register by one unit when the word
-  sits at its top, or a preset from the dynamic rather than the static unit current.
+  range above as at 1 mA at the 1.08 V crossings (the entry above), here at 1.32 V. Mended by the
+  keeper's carry (the next entry).
 - **At the crossing ff_wcs the keeper ran out of range above; a carry into the register mends
   it** (`reg` at ff_wcs, 2 mA, schematic, outside CI, with UP2 and EV2 traced; the loop model).
   Counting warnings (a second decision equal to the cycle's own) showed no bias of the early
