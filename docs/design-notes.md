@@ -282,7 +282,10 @@ Figures from `make logic-test` and `make logic-reset`.
   and ff_cold slip (0 before), 5 of 12 at ss_hot (2), and the drop from 2 to 0.1 mA slip at tt and
   ff_cold (0 of 3 before; ss_hot 0 of 3 against 3). Before the carry, tried on the model alone
   with ff_wcs-like parameters, a +2 mV bias of the second threshold made it carry again and again
-  (13-14 slips against 6-8); the measured warnings show no such bias.
+  (13-14 slips against 6-8); the measured warnings show no such bias. With the carry, the
+  crossing runs at ss_cold 0.1 and 2 mA, ff_hot_low 0.1 and 2 mA, ss_bcs 2 mA and ff_wcs 0.1, 0.5
+  and 1 mA also held mode 1 without a slip (ripple 7.2-12.0 mV, mean within 1.3 mV; schematic,
+  once outside CI).
 - **`mean` with KEEP = 0 (no second evaluations) would move the mean by up to 3.1 mV** (design
   review R19 allows it below 1 mV; the loop model, 16 + 16 cycles, three corners, four loads,
   offsets of 0 and +/-1 to 2 mV, presets one unit or 3 sixteenths off, against KEEP = 1: 2.5 mV
