@@ -103,7 +103,8 @@ module ldo_ctrl #(
   wire        warn    = ev_q & (up2_q == up_q);
   wire        win_end = (wcount == 4'(WIN - 1));
   wire [1:0]  nslip_n = (nslip == 2'd3) ? nslip : nslip + {1'b0, slip};
-  wire        esc_on  = active & ~escape & (nslip_n >= 2'(ESC_SLIPS));
+  wire        norm    = active & ~escape;  // the keeper outside its escape
+  wire        esc_on  = norm & (nslip_n >= 2'(ESC_SLIPS));
   wire        esc_off = escape & ~slip & (clean >= 4'(ESC_OUT - 1));
   wire        esc_tick = escape & (ecount == 2'd0);
   wire        esc_step = esc_tick & (eslip | slip);
@@ -115,14 +116,12 @@ module ldo_ctrl #(
                           + ((slip && !escape) ? 7'(SLIP_STEP) : 7'sd0);
   wire signed [6:0] word_s = $signed({2'b00, word});
   wire signed [6:0] word_t = up_q ? word_s + delta : word_s - delta;
-  wire [4:0] word_c = (word_t < 7'sd0) ? 5'd0
-                    : (word_t > $signed({2'b00, word_max})) ? word_max : word_t[4:0];
+  wire        over   = word_t > $signed({2'b00, word_max});
+  wire [4:0] word_c = (word_t < 7'sd0) ? 5'd0 : (over ? word_max : word_t[4:0]);
   wire [4:0] word_e = (word_c >= word_max) ? 5'd0 : word_c + 5'd1;
   // carry: outside the escape a word asked above its top trades 16 sixteenths (four quarter
   // cells) for one unit of the register on the next cycle decided DOWN, where the register would
   // step down; the current stays within a cell ratio of where it was
-  wire        norm      = active & ~escape;
-  wire        over      = word_t > $signed({2'b00, word_max});
   wire        carry_now = norm & carry_p & ~up_q & (word_c >= 5'd16);
   assign      skip      = carry_now;
   wire [4:0] word_k = carry_now ? word_c - 5'd16 : word_c;
