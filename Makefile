@@ -7,7 +7,7 @@
 #   make layout   draws the comparator and the feed-forward branch with Magic (build/layout/)
 #   make lvs      DRC, LVS, extraction and the extracted netlist's rows of each drawn cell
 #   make model    the loop model (model/ldo_loop.sv around the controller's RTL), built by Verilator
-#   make keeper-study  the model runs that chose the keeper (docs/design-notes.md)
+#   make keeper-study  the model runs that chose the keeper (doc/design-notes.md)
 # Results: build/signoff/cicldoripple*/ (spec/table.md, spec/values.csv, each run's deck and log).
 
 SIGNOFF ?= signoff

@@ -1,4 +1,4 @@
-# keeper_study.tcl: the loop model's runs behind the keeper's choice (docs/design-notes.md).
+# keeper_study.tcl: the loop model's runs behind the keeper's choice (doc/design-notes.md).
 # Usage: tclsh model/keeper_study.tcl build/model/Vloop [hold|acquire|phase|all]
 # Each table counts the measured 64-cycle windows that hold a slip.
 

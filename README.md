@@ -105,7 +105,7 @@ designing, one bench at one corner:
 | `benches/` | plain ngspice decks, one a bench (names fixed by the specification) |
 | `tools/lco.tcl` | the limit-cycle mode counter (product code), the `reg` bench's post script |
 | `tests/` | tests of the counter (tcltest) and the controller; `tests/cases/` the project's own inputs, `tests/faults/` the planted faults |
-| `docs/design-notes.md` | each design failure: what, cause, fix |
+| `doc/design-notes.md` | each design failure: what, cause, fix |
 | `doc/design_review.rst` | the design review's cases, their fixes and the tests that cover them |
 
 Tools used: ngspice with `d_cosim` and Verilator (`vlnggen`), Icarus Verilog, Magic, KLayout (for
