@@ -8,6 +8,7 @@
 #   make lvs      DRC, LVS, extraction and the extracted netlist's rows of each drawn cell
 #   make model    the loop model (model/ldo_loop.sv around the controller's RTL), built by Verilator
 #   make keeper-study  the model runs that chose the keeper (doc/design-notes.md)
+#   make plots    the datasheet's waveform plots (doc/*.png) from reg, step and startup at tt
 # Results: build/signoff/cicldoripple*/ (spec/table.md, spec/values.csv, each run's deck and log).
 
 SIGNOFF ?= signoff
@@ -15,7 +16,7 @@ CONFIG  := signoff/cicldoripple.toml
 PYTHON  ?= python3
 JOBS    ?= 8
 
-.PHONY: all typ test corners mismatch unit-tests signoff clean layout lvs model keeper-study
+.PHONY: all typ test corners mismatch unit-tests signoff clean layout lvs model keeper-study plots
 
 all: rtl
 
@@ -40,6 +41,17 @@ signoff: rtl
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 test: rtl unit-tests signoff lvs
+
+# the three runs behind the datasheet's waveforms, then tools/plots.py
+SIM_DIR := build/signoff/cicldoripple.sim
+plots: rtl
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(SIGNOFF) sim $(CONFIG) reg --corner tt --at iload=1m & r=$$!; \
+	$(SIGNOFF) sim $(CONFIG) step --corner tt & s=$$!; \
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt & u=$$!; \
+	wait $$r && wait $$s && wait $$u
+	$(PYTHON) tools/plots.py $(SIM_DIR).reg/spec/reg/tt_iload_1m $(SIM_DIR).step/spec/step/tt \
+	    $(SIM_DIR).startup/spec/startup/tt doc
 
 clean:
 	rm -rf build

@@ -137,6 +137,8 @@ echo "beta_static = $s_bs"
 echo "ripple_mv = $&ripple_mv"
 echo "vout_err_mv = $&vout_err_mv"
 echo "ignd_ua = $&ignd_ua"
+* VOUT and UP over the run, for the datasheet's plots (tools/plots.py)
+wrdata vout_trace.txt v(vout) v(xdut.up)
 * trace for tools/lco.tcl: UP, VBP and the keeper's word (in sixteenths)
 let h = $s_vdd/2
 let up = v(xdut.up)

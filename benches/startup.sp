@@ -30,6 +30,10 @@ VPTS pts 0 {tstop}
 
 .control
 run
+* VOUT and VBP over the run, for the datasheet's plots (tools/plots.py)
+set wr_singlescale
+set wr_vecnames
+wrdata vout_trace.txt v(vout) v(xdut.vbp)
 let trl = v(ptr)[0]
 let tsp = v(pts)[0]
 let tl2 = tsp - 2u

@@ -138,6 +138,10 @@ let vafter_err_mv = (vafter - 0.9)*1e3
 echo "init_code = $s_k"
 echo "fine_init_code = $s_w"
 echo "undershoot_mv = $&undershoot_mv"
+* VOUT over the run, for the datasheet's plots (tools/plots.py)
+set wr_singlescale
+set wr_vecnames
+wrdata vout_trace.txt v(vout)
 echo "vafter_err_mv = $&vafter_err_mv"
 .endc
 .end

@@ -1,0 +1,74 @@
+#!/usr/bin/env tclsh
+# ci_cost: core-minutes of each bench of the last signoff runs, for CI's summary.
+#
+# Every simulation that signoff starts leaves run.log.cmd when it starts and appends to run.log
+# until it ends, and runs on one thread, so the gap between the two files' times is that run's
+# cost in core time. Usage: tclsh tools/ci_cost.tcl BUILD_DIR TOTAL_CORE_MINUTES
+# Prints one line a configuration and bench, then the rest of the total (builds, layout checks,
+# the project's own tests). Exits non-zero if it finds no run.
+
+proc runs {dir} {
+    set found {}
+    foreach f [glob -nocomplain -directory $dir -types f run.log.cmd] {
+        lappend found [file dirname $f]
+    }
+    foreach d [glob -nocomplain -directory $dir -types d *] {
+        lappend found {*}[runs $d]
+    }
+    return $found
+}
+
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh tools/ci_cost.tcl BUILD_DIR TOTAL_CORE_MINUTES"
+    exit 2
+}
+lassign $argv top total
+if {![string is double -strict $total]} {
+    puts stderr "ci_cost: total '$total' is not a number"
+    exit 2
+}
+
+# configuration and bench of each run: BUILD_DIR/CONFIG/.../spec/BENCH/RUN
+array set cost {}
+array set count {}
+set unfinished 0
+foreach run [runs $top] {
+    set rel [file split [string range $run [string length $top] end]]
+    set rel [lrange $rel 1 end]
+    set config [lindex $rel 0]
+    set i [lsearch -exact $rel spec]
+    set bench [expr {$i >= 0 ? [lindex $rel [expr {$i + 1}]] : [lindex $rel end-1]}]
+    if {[lsearch -exact $rel faults] >= 0 || [string match *fault* [join $rel /]]} {
+        set bench "$bench (faults)"
+    }
+    if {![file exists $run/run.log]} {
+        incr unfinished
+        continue
+    }
+    set dt [expr {[file mtime $run/run.log] - [file mtime $run/run.log.cmd]}]
+    set key "$config $bench"
+    if {![info exists cost($key)]} {
+        set cost($key) 0
+        set count($key) 0
+    }
+    incr cost($key) $dt
+    incr count($key)
+}
+if {[array size cost] == 0} {
+    puts stderr "ci_cost: no simulation runs under $top"
+    exit 1
+}
+
+puts [format "%-40s %6s %14s" "configuration bench" runs core-minutes]
+set sum 0.0
+foreach key [lsort [array names cost]] {
+    set min [expr {$cost($key) / 60.0}]
+    set sum [expr {$sum + $min}]
+    puts [format "%-40s %6d %14.1f" $key $count($key) $min]
+}
+puts [format "%-40s %6s %14.1f" "runs in all" "" $sum]
+puts [format "%-40s %6s %14.1f" "the rest (builds, layout, own tests)" "" [expr {$total - $sum}]]
+if {$unfinished > 0} {
+    puts "ci_cost: $unfinished runs left no run.log"
+    exit 1
+}
