@@ -8,6 +8,7 @@
 #   make lvs      DRC, LVS, extraction and the extracted netlist's rows of each drawn cell
 #   make model    the loop model (model/ldo_loop.sv around the controller's RTL), built by Verilator
 #   make keeper-study  the model runs that chose the keeper (doc/design-notes.md)
+#   make flow     the controller through the kit's stock OpenROAD flow, and its power (build/flow/)
 #   make plots    the datasheet's waveform plots (doc/*.png) from reg, step and startup at tt
 # Results: build/signoff/cicldoripple*/ (spec/table.md, spec/values.csv, each run's deck and log).
 
@@ -23,6 +24,7 @@ all: rtl
 include mk/rtl.mk
 include mk/layout.mk
 include mk/model.mk
+include mk/flow.mk
 
 typ: rtl
 	$(SIGNOFF) sim $(CONFIG) step --corner tt -j 1

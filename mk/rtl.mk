@@ -8,7 +8,7 @@
 
 _rtl_saved_goal := $(.DEFAULT_GOAL)
 
-RTL_SRC      := rtl/ldo_ctrl.sv
+RTL_SRC      := rtl/ldo_clkgate.sv rtl/ldo_ctrl.sv
 RTL_COSIM    := rtl/ldo_ctrl_cosim.sv
 RTL_DIR      := build/rtl
 RTL_SO       := $(RTL_DIR)/ldo_ctrl_cosim.so

@@ -78,12 +78,18 @@ module ldo_ctrl #(
 
   // skip: the keeper's carry holds the register for one cycle (below)
   logic skip;
-  // ?: rather than if, so that an unknown enable gives an unknown result in a four-state simulator
-  always_ff @(posedge clk)
-    if (!rst_i_n) therm <= init_th;
-    else
-      for (int g = 0; g < 8; g++)
-        therm[8*g +: 8] <= (grp_en[g] & ~skip) ? nxt[8*g +: 8] : therm[8*g +: 8];
+
+  // one clock gate a group; every group is clocked while the reset loads INIT
+  logic [7:0] grp_clk;
+  for (genvar g = 0; g < 8; g++) begin : grp
+    logic [7:0] bits;
+    ldo_clkgate u_gate (.clk(clk), .en(~rst_i_n | (grp_en[g] & ~skip)), .gclk(grp_clk[g]));
+
+    // ?: rather than if, so that an unknown reset gives an unknown result in a four-state simulator
+    always_ff @(posedge grp_clk[g])
+      bits <= !rst_i_n ? init_th[8*g +: 8] : nxt[8*g +: 8];
+    assign therm[8*g +: 8] = bits;
+  end
 
   // ---- keeper ----
   logic [4:0] word;
