@@ -21,6 +21,11 @@ cicldoripple cmp_offset bench: comparator offset, delay and current with its rea
 * cycle-averaged VFB - VREF at the pins (two-pole 5 ns filters, equal on both pins, so their lag
 * cancels between the two directions) gives the threshold. offset_mv is the mean of the two
 * thresholds; without both flips the measures fail and no offset is printed.
+* the comparator's loads and clock (in a configuration that lists only the comparator, these
+* come from their schematics)
+.include $ROOT/spice/ldo_clkbuf.spice
+.include $ROOT/spice/ldo_cap.spice
+.include $ROOT/spice/ldo_ffwd.spice
 .param tper=20n
 * ramp: start, half-period, half-span, pin time constant
 .param tr0=160n

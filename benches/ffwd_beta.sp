@@ -13,6 +13,10 @@
 *               half-cycles) / mean I(X1), all over the settled window; half-cycles are taken
 *               from the UP drive, so the branch's own switching delay counts against it
 *   iu_dyn_ratio mean I(X1) over the settled window / I(X1) at the operating point
+* the reference unit and the bias servo (in a configuration that lists only the branch, these
+* come from their schematics)
+.include $ROOT/spice/ldo_bias.spice
+.include $ROOT/spice/ldo_unit.spice
 Vin vin 0 {vdd}
 Vss vss 0 0
 Vrefs vrefs 0 0.9
