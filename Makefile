@@ -39,7 +39,7 @@ unit-tests:
 	tclsh tests/all.tcl
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -t .
 
-signoff: rtl
+signoff: rtl model
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 test: rtl unit-tests signoff lvs

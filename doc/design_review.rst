@@ -21,7 +21,10 @@ and its figures are in the design notes, **open** means it is listed in ``signof
      - high
      - UP captured on CLK falling, shifted on the next CLK rising
      - logic bench runs an early and a late UP copy (``r1_early_late_diff = 0``), in place;
-       ``flow_hold`` with ``up`` constrained and ``reg`` with the routed clock latency, open
+       ``flow_hold`` with ``up`` constrained to the comparator's delay (0.5 to 2.5 ns from CLK),
+       in place; ``reg`` at ff_cold, 1 mA with the routed fast-corner clock latency (310 ps) on
+       the clock bridge: mode 1, no slip, ripple 11.95 mV against 12.70 mV at the default 50 ps,
+       recorded
    * - R2
      - register and branch switch 0.7 ns apart; the glitch lifts ripple
      - medium
@@ -53,7 +56,9 @@ and its figures are in the design notes, **open** means it is listed in ``signof
      - controller power seven times its budget
      - medium
      - clock gating in 8-bit groups
-     - flow power beside ``ignd_ua``, open (no flow yet)
+     - ``flow`` prints the routed controller's power from a mode-1 gate-level run (405 uW,
+       beside ``ignd_ua`` in the README and the datasheet), in place; over the 50 uW plan,
+       open (``ctrl_power``)
    * - R8
      - a 4 uA comparator cannot reach the offset
      - high
@@ -125,6 +130,14 @@ and its figures are in the design notes, **open** means it is listed in ``signof
      - medium
      - tph chosen on the model at every corner; tph from an RC that follows R_z C
      - ``model/keeper_study.tcl`` phase table, recorded; ``cmp_noise`` (an estimate from the pair's gm, not ``.noise``) and the model held at that noise, recorded; thin at ff_cold
+   * - R21
+     - the two analog configurations listed their bench's loads as cells, which held each row
+       open behind a ``tool:`` reason that was not true
+     - medium
+     - each analog configuration lists its drawn cell alone, and the deck ``.include``\ s its
+       loads' schematics
+     - ``signoff run`` on ``ldo_ffwd`` (``beta`` 2.0 on ``layout`` at the three corners,
+       SIGNOFF PASS) and on ``ldo_cmp``, in place
    * - C1
      - keeper locked high after a drop from 2 mA to 0.1 mA
      - high

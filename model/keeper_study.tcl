@@ -9,24 +9,31 @@ if {$bin eq "" || ![file executable $bin]} {
     exit 1
 }
 
-# corner parameters, schematic block benches: unit (Iu, dI/dVOUT), cmp_offset (delay, the second
-# evaluation's threshold and its pull toward the opposite of the first), the clock buffer's tph;
-# C and R_z scale with the cap and res corners, R_z also with rppd's +170 ppm/K
+# corner parameters as the keeper was chosen, schematic block benches: unit (Iu, dI/dVOUT),
+# cmp_offset (delay, the second evaluation's threshold and its pull toward the opposite of the
+# first), the clock buffer's second evaluation; C and R_z scale with the cap and res corners, R_z
+# also with rppd's +170 ppm/K. The branch, its delay and the register's are the model's values of
+# that time. model/params.tcl measures all of them afresh at a corner.
 set corners {
-    tt      {iu 53.75e-6 gu 35.9e-6  cs 1.0 rs 1.0    tcmp 710  tph 4400 dvos2 -0.04e-3 vmem 0.13e-3}
-    ss_hot  {iu 50.0e-6  gu 168.4e-6 cs 1.1 rs 1.1099 tcmp 1170 tph 6200 dvos2 -0.02e-3 vmem 0.03e-3}
-    ff_cold {iu 56.8e-6  gu 13.3e-6  cs 0.9 rs 0.8928 tcmp 470  tph 3300 dvos2 -0.04e-3 vmem 0.13e-3}
+    tt      {iu_ua 53.75 gout_ua_per_v 35.9  cs 1.0 rs 1.0    cmp_delay_ns 0.71 ev2_delay_ns 4.4
+             offset2_diff_mv -0.04 offset2_pull_mv 0.13}
+    ss_hot  {iu_ua 50.0  gout_ua_per_v 168.4 cs 1.1 rs 1.1099 cmp_delay_ns 1.17 ev2_delay_ns 6.2
+             offset2_diff_mv -0.02 offset2_pull_mv 0.03}
+    ff_cold {iu_ua 56.8  gout_ua_per_v 13.3  cs 0.9 rs 0.8928 cmp_delay_ns 0.47 ev2_delay_ns 3.3
+             offset2_diff_mv -0.04 offset2_pull_mv 0.13}
 }
 set loads {1e-4 5e-4 1e-3 2e-3}
 set beta 1.93
 
 proc plusargs {c over} {
-    global corners
+    global corners beta
     set p [dict get $corners $c]
-    set a [dict create iu [dict get $p iu] gu [dict get $p gu] \
-        chf [expr {40.5e-12 * [dict get $p cs]}] cmain [expr {360.45e-12 * [dict get $p cs]}] \
-        rz [expr {130.0 * [dict get $p rs]}] tcmp [dict get $p tcmp] tph [dict get $p tph] \
-        dvos2 [dict get $p dvos2] vmem [dict get $p vmem] vnoise 0.25e-3]
+    set a [dict create iu_ua [dict get $p iu_ua] gout_ua_per_v [dict get $p gout_ua_per_v] \
+        chf_pf [expr {40.5 * [dict get $p cs]}] cmain_pf [expr {360.45 * [dict get $p cs]}] \
+        rz_ohm [expr {130.0 * [dict get $p rs]}] cmp_delay_ns [dict get $p cmp_delay_ns] \
+        ev2_delay_ns [dict get $p ev2_delay_ns] offset2_diff_mv [dict get $p offset2_diff_mv] \
+        offset2_pull_mv [dict get $p offset2_pull_mv] noise_mv 0.25 beta_dyn $beta \
+        aux_delay_ns 0.3 reg_delay_ns 0.55 ifrac_ratio 0.25 ifine_ratio 0.0625 offset_mv 0]
     set a [dict merge $a $over]
     set out {}
     dict for {k v} $a { lappend out "+$k=$v" }
@@ -46,7 +53,7 @@ proc run {c over} {
 # the benches' preset: units k and word w (sixteenths) with (k + 1/2 + beta/2 + w/16) Iu = Iload
 proc preset {c il} {
     global corners beta
-    set iu [dict get $corners $c iu]
+    set iu [expr {[dict get $corners $c iu_ua] * 1e-6}]
     set x [expr {$il / $iu - 0.5 - $beta / 2.0}]
     set k [expr {max(0, min(64, int(floor($x - 0.72 + 0.5))))}]
     set w [expr {max(0, min(23, int(floor(($x - $k) * 16.0 + 0.5))))}]
@@ -105,17 +112,17 @@ proc acquire {} {
 
 if {$what in {hold all}} {
     puts "holding (windows with a slip, of 72 a corner):"
-    hold "  ideal comparator, no noise" {vnoise 0 dvos2 0 vmem 0}
-    hold "  noise 0.25 mV, no pull" {dvos2 0 vmem 0}
-    hold "  noise, dvos2 -0.85 mV" {dvos2 -0.85e-3 vmem 0}
-    hold "  noise, dvos2 +0.85 mV" {dvos2 0.85e-3 vmem 0}
+    hold "  ideal comparator, no noise" {noise_mv 0 offset2_diff_mv 0 offset2_pull_mv 0}
+    hold "  noise 0.25 mV, no pull" {offset2_diff_mv 0 offset2_pull_mv 0}
+    hold "  noise, dvos2 -0.85 mV" {offset2_diff_mv -0.85 offset2_pull_mv 0}
+    hold "  noise, dvos2 +0.85 mV" {offset2_diff_mv 0.85 offset2_pull_mv 0}
     hold "  as measured (cmp_offset)" {}
-    hold "  as measured, pull 1.8 mV (no XA/XB precharge, no buffers)" {vmem 1.8e-3}
+    hold "  as measured, pull 1.8 mV (no XA/XB precharge, no buffers)" {offset2_pull_mv 1.8}
 }
 if {$what in {phase all}} {
     puts "second evaluation's phase, as measured otherwise (windows with a slip):"
     foreach tph {3500 4500 5500 6500} {
-        hold "  tph $tph ps" [dict create tph $tph]
+        hold "  tph $tph ps" [dict create ev2_delay_ns [expr {$tph / 1000.0}]]
     }
 }
 if {$what in {acquire all}} {

@@ -3,10 +3,15 @@
 // The output bank is C_hf on VOUT and R_z in series with C_main, integrated in fixed steps of
 // dt. Each switched cell (array unit, feed-forward branch, keeper cell) carries its share of the
 // unit current Iu(VOUT) = Iu + gu*(VREF - VOUT), with gu the measured dI/dVOUT of one unit. The
-// comparator decides on each rising clock edge and drives the branch tcmp + taux later; the
-// register and the keeper's cells follow the controller's outputs treg after the edge. On the
-// cycles that the controller enables, the same comparator decides a second time tph after the
-// edge, with its threshold moved by dvos2.
+// comparator decides on each rising clock edge and drives UP tcmp later, and the branch follows
+// UP taux later; the register and the keeper's cells follow the controller's outputs treg after
+// the edge. On the cycles that the controller enables, the same comparator decides a second time
+// tph after the edge, with its threshold moved by dvos2 and pulled by vmem away from the first.
+// The comparator's VFB pin draws its kickback from VOUT: a charge in each 0.25 ns bin of the
+// cycle, by the cycle's decision and whether it evaluates twice, as the comparator deck measured.
+// Its VREF pin draws the same from C_ref (equal to C_hf), fed from VREF through 50 ohm, and the
+// comparator compares the two pins.
+// The corner parameters are read under the names that the block decks print (model/params.tcl).
 `timescale 1ps / 1fs
 module ldo_loop #(
     // the keeper's parameters, passed to the controller
@@ -18,25 +23,30 @@ module ldo_loop #(
     parameter int EV_PERIOD = 4
 );
 
-  // ---- corner parameters (plusargs; defaults: the typical corner) ----
-  real iu     = 53.7e-6;  // unit current at VOUT = VREF (A)
-  real gu     = 35.9e-6;  // dI/dVOUT of one unit (A/V)
-  real chf    = 40.5e-12; // C_hf (F)
-  real cmain  = 360.45e-12;
-  real rz     = 130.0;    // R_z (ohm)
-  real beta   = 1.93;     // feed-forward branch over one unit, while switching
-  real kq     = 0.25;     // quarter cell over one unit
-  real k16    = 0.0625;   // fine cells over one unit
-  real k8     = 0.125;
-  real tph    = 5000.0;   // CLK to the second evaluation (ps)
-  real dvos2  = 0.0;      // second evaluation's threshold minus the first's (V)
-  real vmem   = 0.0;      // second evaluation's pull toward the opposite of the first (V)
-  real tcmp   = 540.0;    // CLK to UP (ps)
-  real taux   = 300.0;    // UP to branch current (ps)
-  real treg   = 550.0;    // CLK to register and keeper cell current (ps)
-  real vos    = 0.0;      // comparator offset, referred to VOUT (V)
-  real vnoise = 0.0;      // comparator input noise, rms (V)
-  real vref   = 0.9;
+  // ---- corner parameters as the block decks print them (plusargs; defaults: tt) ----
+  real iu_ua           = 53.75;   // unit current at VOUT = VREF
+  real gout_ua_per_v   = 35.85;   // -dI/dVOUT of one unit
+  real ifrac_ratio     = 0.25;    // quarter cell over one unit
+  real ifine_ratio     = 0.0625;  // sixteenth cell over one unit
+  real beta_dyn        = 1.94;    // feed-forward branch over one unit, while UP toggles
+  real chf_pf          = 40.65;   // C_hf
+  real cmain_pf        = 361.7;   // C_main
+  real rz_ohm          = 130.35;  // R_z
+  real cmp_delay_ns    = 0.96;    // CLK to UP
+  real aux_delay_ns    = 0.26;    // UP to the branch's current
+  real reg_delay_ns    = 0.40;    // CLK to the register's and keeper cells' current
+  real ev2_delay_ns    = 4.38;    // CLK to the second evaluation
+  real offset_mv       = -0.16;   // comparator threshold, VOUT - VREF
+  real offset2_diff_mv = 0.07;    // second evaluation's threshold minus the first's
+  real offset2_pull_mv = 0.06;    // second evaluation's pull toward the opposite of the first
+  real noise_mv        = 0.0;     // comparator input noise, rms (an estimate; 0: as in ngspice)
+  real vref            = 0.9;
+  localparam real RREF = 50.0;     // VREF's source resistance (ohm)
+
+  string kick_file    = "";      // the kickback table (none: no kickback)
+
+  // ---- the same in SI units and ps, as the equations below use them ----
+  real iu, gu, kq, k16, k8, beta, chf, cmain, rz, tcmp, taux, treg, tph, vos, dvos2, vmem, vnoise;
 
   // ---- run ----
   real    iload   = 1e-3;
@@ -50,6 +60,8 @@ module ldo_loop #(
   integer keep    = 1;
   integer seed    = 1;
   integer trace   = 0;    // 1: a line a cycle
+  // +cycle_file=F: a line a window cycle (UP at mid-period, VOUT's extremes over the cycle);
+  // +lco_file=F: UP and the keeper's word at each mid-period, for the limit-cycle counter
 
   localparam real T  = 20000.0;  // clock period (ps)
   localparam real DT = 50.0;     // integration step (ps)
@@ -81,8 +93,13 @@ module ldo_loop #(
   always @(up) n_aux <= #(taux) (up ? beta : 0.0);
 
   // ---- comparator ----
-  real vout, vmain;
+  real vout, vmain, vpin;  // vpin: the comparator's VREF pin
   integer rnd_state;
+  localparam int  KBINS = 80;
+  localparam real KBIN  = 250.0;  // kickback bin (ps)
+  real    kick[0:1][0:1][0:KBINS-1];  // charge drawn by the VFB pin: [decision][second evaluation][bin]
+  real    t_edge = -1.0e9;
+  logic   d_edge = 1'b0, e_edge = 1'b0;
 
   function automatic real gauss();  // Box-Muller, from the run's own seed
     real u1, u2;
@@ -94,69 +111,111 @@ module ldo_loop #(
   endfunction
 
   always @(posedge clk) begin
-    automatic logic d = (vout < vref + vos + vnoise * gauss());
+    automatic logic d = (vout < vpin + vos + vnoise * gauss());
+    t_edge <= $realtime;
+    d_edge <= d;
+    e_edge <= ev2;
     up <= #(tcmp) d;
     if (trace > 1) $display("edge %.3f mV", (vout - vref) * 1e3);
     if (ev2) begin
       #(tph);
       if (trace > 1) $display("ph   %.3f mV", (vout - vref) * 1e3);
-      up2 <= #(tcmp) (vout < vref + vos + dvos2 + (d ? -vmem : vmem) + vnoise * gauss());
+      up2 <= #(tcmp) (vout < vpin + vos + dvos2 + (d ? -vmem : vmem) + vnoise * gauss());
     end
   end
 
-  // ---- output bank: C_hf dV/dt = I - Iload - (V - Vm)/Rz,  C_main dVm/dt = (V - Vm)/Rz ----
-  real i_cells, i_load, i_rz;
+  function automatic real i_kick(real t);
+    automatic int bin = $rtoi((t - t_edge) / KBIN);
+    if (bin < 0 || bin >= KBINS) return 0.0;
+    return kick[d_edge][e_edge][bin] / (KBIN * 1e-12);
+  endfunction
+
+  // ---- output bank: C_hf dV/dt = I - Iload - Ipin - (V - Vm)/Rz,  C_main dVm/dt = (V - Vm)/Rz;
+  // ---- the VREF pin: C_hf dVp/dt = (VREF - Vp)/Rref - Ipin ----
+  real i_cells, i_load, i_pin, i_rz;
   initial begin
     vout  = vref;
     vmain = vref;
+    vpin  = vref;
     forever begin
       #(DT);
       i_cells = (n_reg + n_keep + n_aux) * (iu + gu * (vref - vout));
+      i_pin   = i_kick($realtime - DT / 2.0);
       i_rz    = (vout - vmain) / rz;
-      vout    = vout + (i_cells - i_load - i_rz) * DT * 1e-12 / chf;
+      vout    = vout + (i_cells - i_load - i_pin - i_rz) * DT * 1e-12 / chf;
       vmain   = vmain + i_rz * DT * 1e-12 / cmain;
+      vpin    = vpin + ((vref - vpin) / RREF - i_pin) * DT * 1e-12 / chf;
     end
   end
 
   // ---- clock, reset, load and the measured figures ----
   integer n, code, wcode;
   real x;
-  real vmin, vmax, vsum;
+  real vmin, vmax, vsum, cmin, cmax;
   integer nsum;
   logic d_prev;
   integer slips, toggles, steps, k_prev;
   logic measuring = 1'b0;
+  string cycle_file = "", lco_file = "";
+  integer cycle_fd = 0, lco_fd = 0;
+
+  // the table as model/params.tcl writes it: a header, then decision, second evaluation, bin, charge
+  task automatic read_kick();
+    integer fd, count, got;
+    real d, e, b, q;
+    string header;
+    foreach (kick[i, j, k]) kick[i][j][k] = 0.0;
+    if (kick_file == "") return;
+    fd = $fopen(kick_file, "r");
+    if (fd == 0) $fatal(1, "model: cannot read %s", kick_file);
+    void'($fgets(header, fd));
+    count = 0;
+    while (!$feof(fd)) begin
+      got = $fscanf(fd, "%f %f %f %f\n", d, e, b, q);
+      if (got <= 0) break;
+      if (got != 4 || d < 0 || d > 1 || e < 0 || e > 1 || b < 0 || b >= KBINS)
+        $fatal(1, "model: unparsed line %0d of %s", count + 2, kick_file);
+      kick[$rtoi(d)][$rtoi(e)][$rtoi(b)] = q;
+      count++;
+    end
+    $fclose(fd);
+    if (count != 4 * KBINS) $fatal(1, "model: %s holds %0d bins, not %0d", kick_file, count, 4 * KBINS);
+  endtask
 
   function automatic integer word();
     return 4 * $countones(quarter) + 2 * fine[1] + fine[0];
   endfunction
 
-  always #(DT) if (measuring) begin
-    if (vout < vmin) vmin = vout;
-    if (vout > vmax) vmax = vout;
-    vsum += vout;
-    nsum++;
+  // VOUT's extremes over the window and over each cycle, edge to edge
+  always #(DT) begin
+    if (vout < cmin) cmin = vout;
+    if (vout > cmax) cmax = vout;
+    if (measuring) begin
+      if (vout < vmin) vmin = vout;
+      if (vout > vmax) vmax = vout;
+      vsum += vout;
+      nsum++;
+    end
   end
 
   initial begin
-    void'($value$plusargs("iu=%f", iu));
-    void'($value$plusargs("gu=%f", gu));
-    void'($value$plusargs("chf=%f", chf));
-    void'($value$plusargs("cmain=%f", cmain));
-    void'($value$plusargs("rz=%f", rz));
-    void'($value$plusargs("beta=%f", beta));
-    void'($value$plusargs("kq=%f", kq));
-    void'($value$plusargs("k16=%f", k16));
-    void'($value$plusargs("k8=%f", k8));
-    void'($value$plusargs("tph=%f", tph));
-    void'($value$plusargs("dvos2=%f", dvos2));
-    void'($value$plusargs("vmem=%f", vmem));
+    void'($value$plusargs("iu_ua=%f", iu_ua));
+    void'($value$plusargs("gout_ua_per_v=%f", gout_ua_per_v));
+    void'($value$plusargs("ifrac_ratio=%f", ifrac_ratio));
+    void'($value$plusargs("ifine_ratio=%f", ifine_ratio));
+    void'($value$plusargs("beta_dyn=%f", beta_dyn));
+    void'($value$plusargs("chf_pf=%f", chf_pf));
+    void'($value$plusargs("cmain_pf=%f", cmain_pf));
+    void'($value$plusargs("rz_ohm=%f", rz_ohm));
+    void'($value$plusargs("cmp_delay_ns=%f", cmp_delay_ns));
+    void'($value$plusargs("aux_delay_ns=%f", aux_delay_ns));
+    void'($value$plusargs("reg_delay_ns=%f", reg_delay_ns));
+    void'($value$plusargs("ev2_delay_ns=%f", ev2_delay_ns));
+    void'($value$plusargs("offset_mv=%f", offset_mv));
+    void'($value$plusargs("offset2_diff_mv=%f", offset2_diff_mv));
+    void'($value$plusargs("offset2_pull_mv=%f", offset2_pull_mv));
+    void'($value$plusargs("noise_mv=%f", noise_mv));
     void'($value$plusargs("finit=%d", finit));
-    void'($value$plusargs("tcmp=%f", tcmp));
-    void'($value$plusargs("taux=%f", taux));
-    void'($value$plusargs("treg=%f", treg));
-    void'($value$plusargs("vos=%f", vos));
-    void'($value$plusargs("vnoise=%f", vnoise));
     void'($value$plusargs("iload=%f", iload));
     void'($value$plusargs("iload2=%f", iload2));
     void'($value$plusargs("tload2=%d", tload2));
@@ -166,6 +225,27 @@ module ldo_loop #(
     void'($value$plusargs("keep=%d", keep));
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("trace=%d", trace));
+    void'($value$plusargs("cycle_file=%s", cycle_file));
+    void'($value$plusargs("lco_file=%s", lco_file));
+    void'($value$plusargs("kick_file=%s", kick_file));
+    read_kick();
+    iu     = iu_ua * 1e-6;
+    gu     = gout_ua_per_v * 1e-6;
+    kq     = ifrac_ratio;
+    k16    = ifine_ratio;
+    k8     = 2.0 * ifine_ratio;  // the 1/8 cell is two sixteenth cells
+    beta   = beta_dyn;
+    chf    = chf_pf * 1e-12;
+    cmain  = cmain_pf * 1e-12;
+    rz     = rz_ohm;
+    tcmp   = cmp_delay_ns * 1e3;
+    taux   = aux_delay_ns * 1e3;
+    treg   = reg_delay_ns * 1e3;
+    tph    = ev2_delay_ns * 1e3;
+    vos    = offset_mv * 1e-3;
+    dvos2  = offset2_diff_mv * 1e-3;
+    vmem   = offset2_pull_mv * 1e-3;
+    vnoise = noise_mv * 1e-3;
     rnd_state = seed;
     // preset: units k and word w (sixteenths) with (k + 0.5 + beta/2 + w/16) Iu = Iload, w mid-range
     x = iload / iu - 0.5 - beta / 2.0;
@@ -181,15 +261,31 @@ module ldo_loop #(
     i_load = iload;
     $display("model: iu=%g gu=%g chf=%g cmain=%g rz=%g beta=%g iload=%g init=%0d fine_init=%0d keep=%0d seed=%0d",
              iu, gu, chf, cmain, rz, beta, iload, code, wcode, keep, seed);
+    if (cycle_file != "") begin
+      cycle_fd = $fopen(cycle_file, "w");
+      if (cycle_fd == 0) $fatal(1, "model: cannot write %s", cycle_file);
+      $fdisplay(cycle_fd, "cycle up vmin vmax");
+    end
+    // the counter's trace: one row at each mid-period from the cycle before the window to the
+    // cycle after it; the model's bias rail is ideal, so its VBP column is constant
+    if (lco_file != "") begin
+      lco_fd = $fopen(lco_file, "w");
+      if (lco_fd == 0) $fatal(1, "model: cannot write %s", lco_file);
+      $fdisplay(lco_fd, "time up vbp word");
+    end
 
     slips = 0; toggles = 0; steps = 0; vmin = 10.0; vmax = -10.0; vsum = 0.0; nsum = 0;
-    for (n = -nrst; n < settle + window; n++) begin
+    for (n = -nrst; n < settle + window + (lco_fd != 0 ? 1 : 0); n++) begin
       if (n == 0) rst_n = 1'b1;
       if (iload2 >= 0.0 && n == tload2) i_load = iload2;
+      measuring = (n >= settle && n < settle + window);
+      if (n == settle) $display("t0 = %.6e", $realtime * 1e-12);
+      cmin = 10.0;
+      cmax = -10.0;
       clk = 1'b1;
       #(T / 2);
       // mid-period: the decision of this cycle, as the counter samples it
-      if (n >= settle) begin
+      if (n >= settle && n < settle + window) begin
         if (n > settle) begin
           if (up == d_prev) slips++;
           else toggles++;
@@ -198,18 +294,23 @@ module ldo_loop #(
         d_prev = up;
         k_prev = word();
       end
+      if (lco_fd != 0 && n >= settle - 1)
+        $fdisplay(lco_fd, "%.6e %0d 0 %0d", $realtime * 1e-12, up, word());
       clk = 1'b0;
-      measuring = (n >= settle);
       #(T / 2);
+      if (cycle_fd != 0 && measuring)
+        $fdisplay(cycle_fd, "%0d %0d %.7f %.7f", n - settle, d_prev, cmin, cmax);
       if (trace != 0 && n >= 0)
         $display("cyc %0d up %0d up2 %0d ev %0d n %0d word %0d vout %.6f", n, up, up2, ev2,
                  $countones(therm), word(), vout);
     end
+    if (cycle_fd != 0) $fclose(cycle_fd);
+    if (lco_fd != 0) $fclose(lco_fd);
     $display("slips = %0d", slips);
     $display("toggles = %0d", toggles);
     $display("lco_mode_toggle = %.4f", (toggles > 0) ? (window - 1.0) / toggles : window - 1.0);
     $display("keeper_steps = %0d", steps);
-    $display("keeper_word = %0d", word());
+    $display("keeper_word = %0d", k_prev);
     $display("ripple_mv = %.3f", (vmax - vmin) * 1e3);
     $display("vout_err_mv = %.3f", (vsum / nsum - vref) * 1e3);
     $finish;

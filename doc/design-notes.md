@@ -127,6 +127,32 @@ Figures from `make logic-test` and `make logic-reset`.
   unknown enable keeps the old value in a four-state simulator. Fix: the register and keeper
   updates are written with `?:`, so unknowns reach the outputs.
 
+The entries below are from the stock flow (`make flow`, `flow/flow.tcl`) and from gate-level
+runs of its netlist, all on this machine.
+
+- **The first clock-gated register did not build under Verilator's `-Wall`.** Cause: one vector
+  driven from eight differently clocked blocks, a latch written with `<=` and a declaration
+  initialiser. Fix: one variable a group, a blocking latch and an `initial` block.
+- **The loop model's trace moved once the register was gated** (five model runs against the
+  ungated RTL). Cause: the model's clock rises at time 0 with no low phase, so the gate's latch
+  never opened and the register missed its reset load. Fix: the simulation latch starts open;
+  the five traces are identical again.
+- **The first flow missed setup by 0.01 ns at the fast corner.** Cause: KEEP had half a period
+  of input delay and reaches a falling-edge flop. Fix: a quarter period for the static inputs.
+- **The first power figure (652 uW) had activity on 89 pins only.** Cause: OpenSTA's `read_vcd`
+  annotates cell pins, not nets. Fix: the activity run dumps two levels, so all 2,880 pins get
+  their activity; the flow fails if any pin has none.
+- **Icarus could not read OpenSTA's SDF** (3,360 errors). Cause: escaped names with dots or
+  brackets, and no typical value in the triples. Fix: plain names, `write_sdf -include_typ`, and
+  any SDF error fails the run.
+- **The routed controller draws 405 uW at 50 MHz, eight times the plan's 50 uW** (`flow`,
+  typical Liberty, mode-1 gate-level run of 200 cycles). Flops 157 uW, combinational logic
+  128 uW, clock tree 121 uW (40 `buf_8` cells). Cause: 44 flops are clocked every cycle (the
+  keeper's 27, the capture and the synchroniser before the register's one group of 8), the tree
+  is built of large buffers, and the keeper's arithmetic toggles with UP every cycle. Not mended
+  here: the keeper's slow state is to be gated (design review R30); listed in
+  `signoff/pending`.
+
 ## Benches
 
 - **The first `reg` runs kept the deck's default INIT.** Cause: after `reset`, the vectors computed
