@@ -180,7 +180,7 @@ test compare-slips "each run's slips are printed beside the difference" -body {
 test trace-cycles "the trace's cycles: UP at mid-period, peaks between time points kept" -body {
     set path [file join $scratch trace.txt]
     writeTrace $path 64 0.004
-    set cycles [agree::cyclesFromTrace [agree::readTable $path] 100e-9 20e-9 64 1.2]
+    set cycles [agree::cyclesFromTrace [table::read $path $path] 100e-9 20e-9 64 1.2]
     set r [agree::rippleOver $cycles t]
     list [llength $cycles] [lmap c [lrange $cycles 0 3] {lindex $c 0}] \
         [format %.4f [dict get $r ripple_mv]] [dict get $r slips]
@@ -189,26 +189,26 @@ test trace-cycles "the trace's cycles: UP at mid-period, peaks between time poin
 test trace-slip "a slip in the trace is found and left out" -body {
     set path [file join $scratch trace.txt]
     writeTrace $path 64 0.004 {25} 0.006
-    set r [agree::rippleOver [agree::cyclesFromTrace [agree::readTable $path] 100e-9 20e-9 64 1.2] t]
+    set r [agree::rippleOver [agree::cyclesFromTrace [table::read $path $path] 100e-9 20e-9 64 1.2] t]
     list [format %.4f [dict get $r ripple_mv]] [dict get $r slips]
 } -result {8.0000 1}
 
 test trace-short "a trace that ends before the window does gives no figure" -body {
     set path [file join $scratch trace.txt]
     writeTrace $path 60 0.004
-    agree::cyclesFromTrace [agree::readTable $path] 100e-9 20e-9 64 1.2
+    agree::cyclesFromTrace [table::read $path $path] 100e-9 20e-9 64 1.2
 } -returnCodes error -match glob -result {*before the window's end*}
 
 test trace-late "a trace that starts after the window does gives no figure" -body {
     set path [file join $scratch trace.txt]
     writeTrace $path 64 0.004
-    agree::cyclesFromTrace [agree::readTable $path] 10e-9 20e-9 64 1.2
+    agree::cyclesFromTrace [table::read $path $path] 10e-9 20e-9 64 1.2
 } -returnCodes error -match glob -result {*after the window's start*}
 
 test trace-midlevel "UP halfway at mid-period gives no figure" -body {
     set path [file join $scratch trace.txt]
     writeTrace $path 64 0.004
-    agree::cyclesFromTrace [agree::readTable $path] 100e-9 20e-9 64 2.4
+    agree::cyclesFromTrace [table::read $path $path] 100e-9 20e-9 64 2.4
 } -returnCodes error -match glob -result {*neither 0 nor 1*}
 
 test trace-no-up "a trace without UP gives no figure" -body {
@@ -216,7 +216,7 @@ test trace-no-up "a trace without UP gives no figure" -body {
     set channel [open $path w]
     puts $channel "time v(vout)\n0 0.9\n1e-6 0.9"
     close $channel
-    agree::cyclesFromTrace [agree::readTable $path] 0 20e-9 64 1.2
+    agree::cyclesFromTrace [table::read $path $path] 0 20e-9 64 1.2
 } -returnCodes error -match glob -result {*no column up*}
 
 test trace-time "time that does not increase gives no figure" -body {
@@ -224,7 +224,7 @@ test trace-time "time that does not increase gives no figure" -body {
     set channel [open $path w]
     puts $channel "time vout up\n0 0.9 0\n2e-6 0.9 0\n1e-6 0.9 0"
     close $channel
-    agree::cyclesFromTrace [agree::readTable $path] 0 20e-9 64 1.2
+    agree::cyclesFromTrace [table::read $path $path] 0 20e-9 64 1.2
 } -returnCodes error -match glob -result {*not increasing*}
 
 # ---- the model's table ----
@@ -235,7 +235,7 @@ test table-garbled "a garbled number in the model's table gives no figure" -body
     set channel [open $path a]
     puts $channel "64 1 0.896 nan"
     close $channel
-    agree::cyclesFromTable [agree::readTable $path]
+    agree::cyclesFromTable [table::read $path $path]
 } -returnCodes error -match glob -result {*not a number*}
 
 test table-gap "a missing cycle in the model's table gives no figure" -body {
@@ -247,7 +247,7 @@ test table-gap "a missing cycle in the model's table gives no figure" -body {
     set channel [open $path w]
     puts $channel [join [lreplace $lines 11 11] \n]
     close $channel
-    agree::cyclesFromTable [agree::readTable $path]
+    agree::cyclesFromTable [table::read $path $path]
 } -returnCodes error -match glob -result {*cycle 10 is numbered 11*}
 
 test table-up "UP other than 0 or 1 gives no figure" -body {
@@ -255,7 +255,7 @@ test table-up "UP other than 0 or 1 gives no figure" -body {
     lset cycles 5 0 2
     set path [file join $scratch model.txt]
     writeCycles $path $cycles
-    agree::cyclesFromTable [agree::readTable $path]
+    agree::cyclesFromTable [table::read $path $path]
 } -returnCodes error -match glob -result {*neither 0 nor 1*}
 
 # ---- the command line ----

@@ -2,82 +2,25 @@
 # Ripple over a run's slip-free mode-1 stretches, the model's against the transistors'
 
 package require Tcl 8.6
+source [file join [file dirname [info script]] table.tcl]
 
 namespace eval agree {
     variable minCycles 64
     variable minStretch 8
     variable lowFraction 0.3
     variable highFraction 0.7
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 proc agree::refuse {reason} {
     return -code error -errorcode {AGREE REFUSED} $reason
 }
 
-# decimal numbers only: Tcl would also take nan, inf, hex and octal
-proc agree::toNumber {text what} {
-    variable number
-    if {![regexp $number $text] || [scan $text %g value] != 1 || !($value > -1e300 && $value < 1e300)} {
-        refuse "$what is not a number: '$text'"
-    }
-    return $value
-}
-
-# a table with a header of names, then rows of numbers; v(x) is read as x
-proc agree::readTable {path} {
-    if {[catch {open $path r} channel]} {
-        refuse "cannot read $path"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set names {}
-    set rows 0
-    set lineNumber 0
-    foreach line $lines {
-        incr lineNumber
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} continue
-        if {![llength $names]} {
-            foreach field $fields {
-                set name [string tolower $field]
-                regexp {^v\((.+)\)$} $name -> name
-                if {$name in $names} {
-                    refuse "$path names column $name twice"
-                }
-                lappend names $name
-                set columns($name) {}
-            }
-            continue
-        }
-        if {[llength $fields] != [llength $names]} {
-            refuse "$path line $lineNumber has [llength $fields] fields, the header [llength $names]"
-        }
-        foreach name $names field $fields {
-            lappend columns($name) [toNumber $field "$path line $lineNumber, $name"]
-        }
-        incr rows
-    }
-    if {$rows < 2} {
-        refuse "$path has no header or fewer than two rows"
-    }
-    return [array get columns]
-}
-
-proc agree::column {columns name} {
-    if {![dict exists $columns $name]} {
-        refuse "no column $name"
-    }
-    return [dict get $columns $name]
-}
-
 # the model's table: one row a window cycle, numbered from 0, UP 0 or 1, VOUT's extremes (V)
 proc agree::cyclesFromTable {columns} {
-    set numbers [column $columns cycle]
-    set ups [column $columns up]
-    set lows [column $columns vmin]
-    set highs [column $columns vmax]
+    set numbers [table::column $columns cycle]
+    set ups [table::column $columns up]
+    set lows [table::column $columns vmin]
+    set highs [table::column $columns vmax]
     set cycles {}
     foreach number $numbers up $ups low $lows high $highs {
         if {$number != [llength $cycles]} {
@@ -94,25 +37,6 @@ proc agree::cyclesFromTable {columns} {
     return $cycles
 }
 
-# linear interpolation at t, inside the trace
-proc agree::sampleAt {times values t} {
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $t} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set tLow [lindex $times $low]
-    set tHigh [lindex $times $high]
-    set vLow [lindex $values $low]
-    set vHigh [lindex $values $high]
-    return [expr {$vLow + ($t - $tLow) / ($tHigh - $tLow) * ($vHigh - $vLow)}]
-}
-
 # A transistor trace (time, vout, up) cut into cycles from t0: UP at mid-period, VOUT's extremes
 # over each period, its ends interpolated
 proc agree::cyclesFromTrace {columns t0 period count vdd} {
@@ -121,14 +45,10 @@ proc agree::cyclesFromTrace {columns t0 period count vdd} {
     if {!($period > 0 && $vdd > 0 && $t0 >= 0 && $count > 0)} {
         refuse "period, supply and cycles must be positive and t0 not negative"
     }
-    set times [column $columns time]
-    set vout [column $columns vout]
-    set up [column $columns up]
-    foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
-        if {$b <= $a} {
-            refuse [format "time is not increasing at %.6g s" $b]
-        }
-    }
+    set times [table::column $columns time]
+    set vout [table::column $columns vout]
+    set up [table::column $columns up]
+    table::checkTimes $times trace
     set tEnd [expr {$t0 + $count * $period}]
     if {[lindex $times 0] > $t0} {
         refuse [format "trace starts at %.6g s, after the window's start %.6g s" [lindex $times 0] $t0]
@@ -142,7 +62,7 @@ proc agree::cyclesFromTrace {columns t0 period count vdd} {
     for {set i 0} {$i < $count} {incr i} {
         set ta [expr {$t0 + $i * $period}]
         set tb [expr {$ta + $period}]
-        set level [sampleAt $times $up [expr {$ta + $period / 2.0}]]
+        set level [table::sampleAt $times $up [expr {$ta + $period / 2.0}]]
         if {$level >= $highFraction * $vdd} {
             set bit 1
         } elseif {$level <= $lowFraction * $vdd} {
@@ -150,9 +70,9 @@ proc agree::cyclesFromTrace {columns t0 period count vdd} {
         } else {
             refuse [format "UP at mid-period of cycle %d is %.3f V, neither 0 nor 1 at a %.3g V supply" $i $level $vdd]
         }
-        set low [sampleAt $times $vout $ta]
+        set low [table::sampleAt $times $vout $ta]
         set high $low
-        set end [sampleAt $times $vout $tb]
+        set end [table::sampleAt $times $vout $tb]
         if {$end < $low} { set low $end }
         if {$end > $high} { set high $end }
         while {$index < [llength $times] && [lindex $times $index] <= $ta} {
@@ -263,14 +183,14 @@ proc agree::run {arguments} {
     if {[llength $files] != 2 || [dict size $window] != 4} {
         refuse $usage
     }
-    set count [toNumber [dict get $window cycles] cycles]
+    set count [table::toNumber [dict get $window cycles] cycles]
     if {$count != round($count)} {
         refuse "cycles is not a whole number: '[dict get $window cycles]'"
     }
-    set modelCycles [cyclesFromTable [readTable [lindex $files 0]]]
-    set tranCycles [cyclesFromTrace [readTable [lindex $files 1]] \
-        [toNumber [dict get $window t0] t0] [toNumber [dict get $window period] period] \
-        [expr {int(round($count))}] [toNumber [dict get $window vdd] vdd]]
+    set modelCycles [cyclesFromTable [table::read [lindex $files 0] [lindex $files 0]]]
+    set tranCycles [cyclesFromTrace [table::read [lindex $files 1] [lindex $files 1]] \
+        [table::toNumber [dict get $window t0] t0] [table::toNumber [dict get $window period] period] \
+        [expr {int(round($count))}] [table::toNumber [dict get $window vdd] vdd]]
     set text ""
     dict for {name value} [compare $modelCycles $tranCycles] {
         if {[string is entier -strict $value]} {
@@ -284,7 +204,7 @@ proc agree::run {arguments} {
 
 proc agree::main {arguments} {
     if {[catch {run $arguments} result options]} {
-        if {[dict get $options -errorcode] ne {AGREE REFUSED}} {
+        if {[dict get $options -errorcode] ni {{AGREE REFUSED} {TABLE REFUSED}}} {
             set result "internal error: $result"
         }
         puts stderr "agree: no figure: [string map {\n { }} $result]"

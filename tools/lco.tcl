@@ -2,6 +2,7 @@
 # Limit-cycle mode counter: the reg bench's figures from the comparator decision UP
 
 package require Tcl 8.6
+source [file join [file dirname [info script]] table.tcl]
 
 namespace eval lco {
     variable minCycles 64
@@ -10,105 +11,28 @@ namespace eval lco {
     variable wordTolerance 0.01
     variable driftLimit 1e-3
     variable windowKeys {t0 period cycles vdd}
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 proc lco::refuse {reason} {
     return -code error -errorcode {LCO REFUSED} $reason
 }
 
-# decimal numbers only: Tcl would also take nan, inf, hex and octal
-proc lco::toNumber {text what} {
-    variable number
-    if {![regexp $number $text] || [scan $text %g value] != 1 || !($value > -1e300 && $value < 1e300)} {
-        refuse "$what is not a number: '$text'"
-    }
-    return $value
-}
-
 proc lco::toCycles {text what} {
-    set value [toNumber $text $what]
+    set value [table::toNumber $text $what]
     if {$value != round($value)} {
         refuse "$what is not a whole number: '$text'"
     }
     return [expr {int(round($value))}]
 }
 
-# trace reader
+# trace reader: time first and increasing
 proc lco::readTrace {path} {
-    if {[catch {open $path r} channel]} {
-        refuse "cannot read trace $path"
+    set columns [table::read $path "trace $path"]
+    if {[lindex [dict get $columns {}] 0] ne "time"} {
+        refuse "trace $path does not start with a header of names beginning with time"
     }
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set names {}
-    set rows 0
-    set lineNumber 0
-    foreach line $lines {
-        incr lineNumber
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} continue
-
-        if {![llength $names]} {
-            foreach field $fields {
-                set name [string tolower $field]
-                regexp {^v\((.+)\)$} $name -> name
-                if {$name in $names} {
-                    refuse "trace $path names column $name twice"
-                }
-                lappend names $name
-            }
-            if {[lindex $names 0] ne "time"} {
-                refuse "trace $path does not start with a header of names beginning with time"
-            }
-            foreach name $names {
-                set columns($name) {}
-            }
-            continue
-        }
-
-        if {[llength $fields] != [llength $names]} {
-            refuse "trace $path line $lineNumber has [llength $fields] fields, the header [llength $names]"
-        }
-        foreach name $names field $fields {
-            lappend columns($name) [toNumber $field "trace $path line $lineNumber, $name"]
-        }
-        if {$rows && [lindex $columns(time) end] <= [lindex $columns(time) end-1]} {
-            refuse "trace $path line $lineNumber: time is not increasing"
-        }
-        incr rows
-    }
-    if {$rows < 2} {
-        refuse "trace $path has no header or fewer than two rows"
-    }
-    return [array get columns]
-}
-
-proc lco::column {columns name} {
-    if {![dict exists $columns $name]} {
-        refuse "trace has no column $name (nor v($name))"
-    }
-    return [dict get $columns $name]
-}
-
-# linear interpolation, t inside the trace
-proc lco::sampleAt {times values t} {
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $t} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set tLow [lindex $times $low]
-    set tHigh [lindex $times $high]
-    set vLow [lindex $values $low]
-    set vHigh [lindex $values $high]
-    return [expr {$vLow + ($t - $tLow) / ($tHigh - $tLow) * ($vHigh - $vLow)}]
+    table::checkTimes [dict get $columns time] "trace $path"
+    return $columns
 }
 
 proc lco::mean {values} {
@@ -175,10 +99,10 @@ proc lco::measure {columns t0 period cycles vdd} {
     if {!($period > 0 && $vdd > 0 && $t0 >= 0)} {
         refuse "period and supply must be positive and t0 not negative"
     }
-    set times [column $columns time]
-    set up [column $columns up]
-    set vbp [column $columns vbp]
-    set word [column $columns word]
+    set times [table::column $columns time]
+    set up [table::column $columns up]
+    set vbp [table::column $columns vbp]
+    set word [table::column $columns word]
     set tEnd [expr {$t0 + $cycles * $period}]
     if {[lindex $times 0] > $t0} {
         refuse [format "trace starts at %.6g s, after the window's start %.6g s" [lindex $times 0] $t0]
@@ -193,7 +117,7 @@ proc lco::measure {columns t0 period cycles vdd} {
     set words {}
     for {set i 0} {$i < $cycles} {incr i} {
         set t [expr {$t0 + ($i + 0.5) * $period}]
-        set level [sampleAt $times $up $t]
+        set level [table::sampleAt $times $up $t]
         if {$level >= $highFraction * $vdd} {
             lappend bits 1
         } elseif {$level <= $lowFraction * $vdd} {
@@ -201,8 +125,8 @@ proc lco::measure {columns t0 period cycles vdd} {
         } else {
             refuse [format "UP sample %d is %.3f V, neither 0 nor 1 at a %.3g V supply" $i $level $vdd]
         }
-        lappend bias [sampleAt $times $vbp $t]
-        set value [sampleAt $times $word $t]
+        lappend bias [table::sampleAt $times $vbp $t]
+        set value [table::sampleAt $times $word $t]
         if {abs($value - round($value)) > $wordTolerance} {
             refuse [format "keeper word sample %d is %.4g, not a whole number" $i $value]
         }
@@ -290,10 +214,10 @@ proc lco::parseArguments {arguments} {
 
 proc lco::run {arguments} {
     set window [parseArguments $arguments]
-    set t0 [toNumber [dict get $window t0] t0]
-    set period [toNumber [dict get $window period] period]
+    set t0 [table::toNumber [dict get $window t0] t0]
+    set period [table::toNumber [dict get $window period] period]
     set cycles [toCycles [dict get $window cycles] cycles]
-    set vdd [toNumber [dict get $window vdd] vdd]
+    set vdd [table::toNumber [dict get $window vdd] vdd]
     set figures [measure [readTrace [dict get $window trace]] $t0 $period $cycles $vdd]
 
     set text ""
@@ -309,7 +233,7 @@ proc lco::run {arguments} {
 
 proc lco::main {arguments} {
     if {[catch {run $arguments} result options]} {
-        if {[dict get $options -errorcode] ne {LCO REFUSED}} {
+        if {[dict get $options -errorcode] ni {{LCO REFUSED} {TABLE REFUSED}}} {
             set result "internal error: $result"
         }
         puts stderr "lco: no figure: [string map {\n { }} $result]"
