@@ -30,7 +30,8 @@ and its figures are in the design notes, **open** means it is listed in ``signof
      - medium
      - C_hf of 40 pF straight on VOUT
      - ``reg`` ripple at every corner, in place; the 20 ps time-step comparison at ff_cold
-       1 mA (same 217 decisions, cycle ripple within 0.15 mV), recorded; ``model_agree``, open
+       1 mA (same 217 decisions, cycle ripple within 0.15 mV), recorded; ``model_agree`` at
+       every corner, the model carrying the branch's and the register's own delays, in place
    * - R3
      - Iu too high for strict mode 1 at 0.1 mA; a median hides slips
      - high
@@ -46,7 +47,8 @@ and its figures are in the design notes, **open** means it is listed in ``signof
      - output conductance misjudged at ss_hot
      - medium
      - ``unit`` prints dI/dVOUT; the loop model uses it
-     - ``unit`` at three corners feeds ``model/keeper_study.tcl``, recorded; ``model_agree``, open
+     - ``unit`` at three corners feeds ``model/keeper_study.tcl``, recorded; ``model_agree``
+       measures dI/dVOUT at its corner and agrees at ss_hot, in place
    * - R6
      - branch gate charge kicks VBP, dynamic beta falls
      - medium
@@ -108,7 +110,8 @@ and its figures are in the design notes, **open** means it is listed in ``signof
      - ripple and its agreement row depend on slips
      - medium
      - the agreement over slip-free stretches
-     - ``model_agree``, open
+     - ``model_agree`` prints both ripples and both slip counts at every corner; tests of the
+       stretch measure (``tests/agree.test``), in place
    * - R17
      - warnings alone leave some slipping states
      - high
@@ -129,7 +132,9 @@ and its figures are in the design notes, **open** means it is listed in ``signof
      - the band formulas do not hold at every corner
      - medium
      - tph chosen on the model at every corner; tph from an RC that follows R_z C
-     - ``model/keeper_study.tcl`` phase table, recorded; ``cmp_noise`` (an estimate from the pair's gm, not ``.noise``) and the model held at that noise, recorded; thin at ff_cold
+     - ``model/keeper_study.tcl`` phase table, recorded; ``cmp_noise`` (an estimate from the
+       pair's gm, not ``.noise``) and the model held at that noise, recorded, thin at ff_cold;
+       the datasheet states it beside the array's ``.noise`` estimate (``array_noise``)
    * - R21
      - the two analog configurations listed their bench's loads as cells, which held each row
        open behind a ``tool:`` reason that was not true
@@ -159,7 +164,8 @@ and its figures are in the design notes, **open** means it is listed in ``signof
      - the agreement row passed a model that understates ripple
      - medium
      - ``ripple_diff_mv`` is an absolute value
-     - ``model_agree``, open
+     - ``tests/agree.test`` cases with the model above and below the transistors by 3 mV, in
+       place
    * - C5
      - the start-up row passed when VOUT left the band for good
      - high

@@ -2,6 +2,7 @@
 #
 #   make rtl          build/rtl/ldo_ctrl_cosim.so, the d_cosim library (ngspice's vlnggen)
 #   make logic-test   Verilator bench of ldo_ctrl against its reference model: prints failures = N
+#   make logic-bench  the same for signoff's logic bench, which judges N itself
 #   make logic-reset  Icarus reset test: prints unknown_outputs = N
 #
 # Each bench exits non-zero when it cannot run or when its figure is not 0.
@@ -19,7 +20,7 @@ LOGIC_PY     ?= python3
 # in spice/ldo_ctrl.spice relies on it: one input vector, then the outputs a, b, c in this order.
 RTL_PORTS    := VL_IN(&din,16,0); VL_OUT(&dout_a,23,0); VL_OUT(&dout_b,23,0); VL_OUT(&dout_c,23,0);
 
-.PHONY: rtl logic-test logic-reset
+.PHONY: rtl logic-test logic-bench logic-reset
 
 rtl: $(RTL_SO)
 
@@ -54,6 +55,11 @@ $(LOGIC_DIR)/obj/Vldo_ctrl: $(RTL_SRC) tests/logic/tb_ldo_ctrl.cpp
 logic-test: $(LOGIC_DIR)/obj/Vldo_ctrl $(LOGIC_DIR)/vectors.txt
 	$(LOGIC_PY) -B tests/logic/test_ref.py tests/cases/ldo_ctrl_known.txt
 	$(LOGIC_DIR)/obj/Vldo_ctrl $(LOGIC_DIR)/vectors.txt
+
+# the same as signoff's logic bench: it exits 0 with failures = N > 0, for the row to judge
+logic-bench: $(LOGIC_DIR)/obj/Vldo_ctrl $(LOGIC_DIR)/vectors.txt
+	tclsh tests/logic/bench.tcl $(LOGIC_PY) tests/cases/ldo_ctrl_known.txt \
+	    $(LOGIC_DIR)/obj/Vldo_ctrl $(LOGIC_DIR)/vectors.txt
 
 # ---- Icarus reset test ----
 $(LOGIC_DIR)/reset.vvp: $(RTL_SRC) tests/logic/tb_reset.sv

@@ -1,16 +1,21 @@
 #!/usr/bin/env tclsh
-# ci_cost: core-minutes of each bench of the last signoff runs, for CI's summary.
+# ci_cost: core-minutes of each bench of the last signoff runs, for CI's summary
 #
-# Every simulation that signoff starts leaves run.log.cmd when it starts and appends to run.log
-# until it ends, and runs on one thread, so the gap between the two files' times is that run's
-# cost in core time. Usage: tclsh tools/ci_cost.tcl BUILD_DIR TOTAL_CORE_MINUTES
+# Every run that signoff starts leaves run.log.cmd (a deck) or command.log.cmd (a command bench)
+# when it starts and appends to run.log or command.log until it ends. A deck runs on one thread,
+# so the gap between the two files' times is its cost in core time. The flow runs partly on two
+# threads, so its figure is its wall time, somewhat less than its core time.
+# Usage: tclsh tools/ci_cost.tcl BUILD_DIR TOTAL_CORE_MINUTES
 # Prints one line a configuration and bench, then the rest of the total (builds, layout checks,
 # the project's own tests). Exits non-zero if it finds no run.
 
 proc runs {dir} {
     set found {}
-    foreach f [glob -nocomplain -directory $dir -types f run.log.cmd] {
-        lappend found [file dirname $f]
+    # a fault's own folder holds its whole signoff run, whose simulations lie below it
+    if {![file exists [file join $dir patch.log.cmd]]} {
+        foreach f [glob -nocomplain -directory $dir -types f run.log.cmd command.log.cmd] {
+            lappend found [file rootname $f]
+        }
     }
     foreach d [glob -nocomplain -directory $dir -types d *] {
         lappend found {*}[runs $d]
@@ -33,6 +38,8 @@ array set cost {}
 array set count {}
 set unfinished 0
 foreach run [runs $top] {
+    set log $run
+    set run [file dirname $log]
     set rel [file split [string range $run [string length $top] end]]
     set rel [lrange $rel 1 end]
     set config [lindex $rel 0]
@@ -41,11 +48,11 @@ foreach run [runs $top] {
     if {[lsearch -exact $rel faults] >= 0 || [string match *fault* [join $rel /]]} {
         set bench "$bench (faults)"
     }
-    if {![file exists $run/run.log]} {
+    if {![file exists $log]} {
         incr unfinished
         continue
     }
-    set dt [expr {[file mtime $run/run.log] - [file mtime $run/run.log.cmd]}]
+    set dt [expr {[file mtime $log] - [file mtime $log.cmd]}]
     set key "$config $bench"
     if {![info exists cost($key)]} {
         set cost($key) 0
@@ -69,6 +76,6 @@ foreach key [lsort [array names cost]] {
 puts [format "%-40s %6s %14.1f" "runs in all" "" $sum]
 puts [format "%-40s %6s %14.1f" "the rest (builds, layout, own tests)" "" [expr {$total - $sum}]]
 if {$unfinished > 0} {
-    puts "ci_cost: $unfinished runs left no run.log"
+    puts "ci_cost: $unfinished runs left no log"
     exit 1
 }

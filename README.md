@@ -36,36 +36,39 @@ comparator's threshold alone.
 
 ## Results
 
-Figures of `signoff run` in the CI run of commit 237968f, worst over each corner's runs; met unless marked. 'Schematic' means every cell simulated from its SPICE netlist.
+Figures of `signoff run` in the CI run of commit CIRUN, worst over each corner's runs; met
+unless marked. 'Schematic' means every analog cell simulated from its SPICE netlist; 'layout' the
+drawn cell extracted, its loads from their netlists; 'model' the loop model with that corner's
+parameters from its block decks. The datasheet (`doc/datasheet.md`) gives the rest.
 
-| row | limit | tt | ss_hot | ff_cold | netlist |
+| row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
 | limit-cycle mode, 0.1 / 0.5 / 1 / 2 mA | ≤ 1 | 1 | 1 | 1 | schematic |
 | ripple at 1 mA (mV) | ≤ 20 (stretch ≤ 10) | 9.2 | 8.0 | 12.7 (stretch missed) | schematic |
 | mean VOUT − VREF, 4 loads × 5 mismatch samples (mV) | ±20 | -2.0 to 2.0 | -2.4 to 1.8 | -2.0 to 2.5 | schematic |
 | VOUT − VREF at 1 mA (mV) | ±20 | 0.17 | 0.06 | 0.24 | schematic |
-| ground current at 1 mA (µA) | ≤ 50 | 47.2 | — | — | schematic |
+| ground current at 1 mA (µA); the controller beside it | ≤ 50 | 47.2; controller 405 µW (337.5 µA), whole ≈ 385 µA | — | — | schematic; routed |
 | undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.1 | 23.1 | 34.5 | schematic |
 | start-up after reset (µs) | ≤ 10 | 0.92 | 0.79 | 0.94 | schematic |
-| comparator offset sigma, 30 samples (mV) | ≤ 3 | 1.79 | — | — | schematic |
-| the same, comparator extracted (mV) | ≤ 3 | 2.01 | — | — | extracted comparator, schematic loads |
+| comparator offset sigma, 30 samples (mV) | ≤ 3 | 2.01 | — | — | layout |
 | full scale at −20 / 85 °C (mA) | ≥ 2.5 | 3.41 to 3.48 | 3.20 to 3.21 | 3.59 to 3.64 | schematic |
-| feed-forward branch strength | 1.9 to 2.1 | 2.00 | 2.00 | 2.00 | schematic |
-| the same, branch extracted | 1.9 to 2.1 | 2.00 | 2.00 | 2.00 | extracted branch, schematic bias |
+| feed-forward branch strength | 1.9 to 2.1 | 2.00 | 2.00 | 2.00 | layout |
 | bias servo phase margin (deg) | ≥ 60 | 89.2 | 91.7 | 62.4 | schematic |
+| ripple, model against transistors (mV) | ≤ 3 | 0.92 | 0.09 | 0.24 | model, schematic |
+| worst LCO mode, 20 µA to 2 mA | ≤ 1 (stretch) | 3.9 (missed) | 3.9 (missed) | 4.1 (missed) | model |
 | controller bench failures | 0 | 0 | — | — | RTL |
 | unknown outputs after reset | 0 | 0 | — | — | RTL |
-| model agreement, LCO map, routed controller | — | pending | | | not built yet (`signoff/pending`) |
+| routing violations; setup slack (slow), hold slack (fast), 5 % derate (ns) | 0; ≥ 0; ≥ 0 | 0; 1.13; 0.10 | — | — | routed |
 
-Not covered by a row: a load release from 2 to 0.1 mA lifts VOUT 407 mV above VREF for about 2 us at
-ff_cold, since the register sheds one unit a clock (`reg` variant, schematic, once outside CI;
-design notes). Outside the three sign-off corners, at ff devices, 1.32 V, -20 C with worst-case
-passives, the loop slipped at 2 mA (11 slips in 64 cycles) until the keeper's carry; with it, no
-slip and 11.8 mV of ripple (`reg`, schematic, once outside CI, not yet a CI row). The comparator's
-input-referred thermal noise is estimated at 0.27-0.32 mV rms over the three corners (`cmp_noise`,
-schematic, once outside CI; the input pair alone, so the whole comparator's noise is higher). That
-CI run took 2719 s on 8 cores, 293.4 core-minutes, against a budget of 200. What is not met or not
-built yet is listed in `signoff/pending`.
+The controller's 405 µW (flow, typical Liberty, activity of a mode-1 gate-level run) is eight
+times the plan's 50 µW, so the macro's whole quiescent current is about 385 µA at tt, 1 mA; the
+keeper's slow state is not clock-gated yet (`signoff/pending`). The regulator's rows are still
+judged with the comparator and branch on their schematics; each drawn cell is judged extracted in
+its own configuration. Not covered by a row: a load release from 2 to 0.1 mA lifts VOUT 407 mV
+above VREF for about 2 us at ff_cold, since the register sheds one unit a clock (`reg` variant,
+schematic, once outside CI; design notes). Below about 80 µA no mode-1 cycle can supply the load,
+and the model shows modes of about 4 at 20 µA. CIRUN_TIME What is not met or not built yet is
+listed in `signoff/pending`.
 
 ## Using it
 
@@ -80,7 +83,10 @@ Two commands do all the set-up on a fresh machine (the EDA tools named below com
 with fixed-seed mismatch. `make layout` draws the comparator and the feed-forward branch with
 Magic, and `make lvs` signs each of them off on its own (DRC, LVS, extraction, the extracted
 netlist's row). `make model` builds the loop model and `make keeper-study` repeats the runs that
-chose the keeper. Each run leaves its deck, log and figures under `build/signoff/`.
+chose the keeper. `make lcomap` draws the model's LCO map (`doc/lcomap.png`), `make flow` takes
+the controller through the kit's stock OpenROAD flow and reports its slacks and power, and `make
+plots` remakes the datasheet's waveform plots. Each run leaves its deck, log and figures under
+`build/`. The datasheet is `doc/datasheet.md`.
 
 ## Sign-off
 
@@ -99,14 +105,17 @@ designing, one bench at one corner:
 | path | what |
 |---|---|
 | `spice/` | one leaf cell a file, the top level `cicldoripple.spice` and the controller's d_cosim wrapper `ldo_ctrl.spice` |
-| `rtl/` | the controller `ldo_ctrl.sv`, its d_cosim packing, its reference model |
-| `model/` | the real-number loop model `ldo_loop.sv` (around the controller's RTL) and the keeper study |
+| `rtl/` | the controller `ldo_ctrl.sv`, its clock gate, its d_cosim packing, its reference model |
+| `flow/` | the controller's stock-flow script, its constraints and its mode-1 power run |
+| `model/` | the real-number loop model `ldo_loop.sv` (around the controller's RTL), its per-corner parameters from block decks, the agreement and LCO-map benches, the keeper study |
 | `layout/` | the Magic scripts of `ldo_cmp` and `ldo_ffwd` |
 | `benches/` | plain ngspice decks, one a bench (names fixed by the specification) |
-| `tools/lco.tcl` | the limit-cycle mode counter (product code), the `reg` bench's post script |
-| `tests/` | tests of the counter (tcltest) and the controller; `tests/cases/` the project's own inputs, `tests/faults/` the planted faults |
+| `tools/` | the limit-cycle mode counter `lco.tcl` (the `reg` bench's post script) and the agreement measure `agree.tcl` (product code), the plots, CI's cost per bench |
+| `tests/` | tests of the counter and the agreement measure (tcltest) and of the controller; `tests/cases/` the project's own inputs, `tests/faults/` the planted faults |
+| `doc/datasheet.md` | the macro for its users: pins, operating range, every row's figure and source |
 | `doc/design-notes.md` | each design failure: what, cause, fix |
 | `doc/design_review.rst` | the design review's cases, their fixes and the tests that cover them |
 
-Tools used: ngspice with `d_cosim` and Verilator (`vlnggen`), Icarus Verilog, Magic, KLayout (for
-the layout pictures), Tcl, Python 3, `signoff`.
+Tools used: ngspice with `d_cosim` and Verilator (`vlnggen`), Icarus Verilog, Yosys and the
+OpenROAD flow scripts (`$FLOW_HOME`), Magic, KLayout (for the layout pictures), Tcl, Python 3
+with matplotlib (plots only), `signoff`.

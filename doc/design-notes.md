@@ -95,6 +95,46 @@ conductance absorbs almost nothing. From a word of 0 the keeper finds mode 1 wit
 in 34 of 36 starts; after a drop from 2 to 0.1 mA at ss_hot it still slips in 3 of 3, which
 stays open (the transistor runs of both are listed in `signoff/pending`).
 
+## The model's parameters and its agreement
+
+`model_agree` measures the model's parameters at the corner it runs at with four short block
+decks (`model/params.tcl`: the unit, the branch while UP toggles, the comparator with its clock
+buffer, the controller and a few units, and the bank), runs the model at 1 mA, runs the whole
+regulator on transistors at 1 mA itself, and compares the two ripples over their slip-free mode-1
+stretches (`tools/agree.tcl`). Both runs settle 48 cycles and measure 64: in one 214-cycle
+transistor run a corner, windows starting anywhere from 32 to 150 cycles kept the ripple within
+0.7 mV of the window from 150, and windows from 16 to 24 cycles still held the start at tt.
+
+- **ff_cold missed the 3 mV agreement at first** (model 9.19 mV, transistors 12.70 mV, windows
+  after 150 cycles, schematic block parameters). Cause: the comparator's input pair draws about
+  82 to 99 fC from VOUT at each rising edge (about 2.2 mV on C_hf) and returns it at the falling
+  edge, and the model had no such term. Fix: the comparator deck measures the charge its VFB pin
+  draws in each 0.25 ns bin of the cycle, by decision and by second evaluation, and the model
+  draws it from VOUT and the same from the VREF pin's C_ref behind 50 ohm, comparing the two
+  pins. With the kick on VOUT alone the difference was 2.9, 1.35 and 0.26 mV at ff_cold, tt and
+  ss_hot; on both pins 2.0, 1.3 and 0.2 mV after 150 cycles and 0.24, 0.92 and 0.09 mV after 48.
+  The VREF pin is assumed to draw what the VFB pin draws; that is not measured.
+- **The model's comparator delay was stale** (540 ps; the keeper study's 0.71, 1.17 and 0.47 ns)
+  against the measured 0.96, 1.67 and 0.62 ns of the comparator with the 1.2 um tail. The
+  register therefore switches 0.4 to 1.6 ns before the branch. The model now takes the measured
+  delays; `model/keeper_study.tcl` keeps the values it was recorded with, and `make
+  keeper-study` prints the tables above unchanged.
+- **The first `model_agree` runs printed no figure.** Cause: ngspice names the trace's column
+  `v(xdut.up)`, and `exec` dropped the last newline of the measure's output, so the difference
+  ran into the next figure. Fix: `v(x)` is read as `x` in every table, and each figure is printed
+  on its own line.
+- **The half-width unit fault moves the agreement only at ff_cold** (patched copy, schematic):
+  model 15.01 mV against transistors 18.26 mV (3.25 mV, missed); at tt 12.98 against 11.67 mV
+  (1.31 mV, met); ss_hot was not run. The catch is 0.25 mV past the limit, and ff_cold windows
+  move by up to about 2 mV with the keeper's phase, so it is thin.
+
+`make lcomap` runs the model from 20 uA to 2 mA (40 loads, 250 cycles to settle and 64 measured)
+with each corner's parameters from a `model_lco` run. With beta = 2 and the keeper on, mode 1
+holds from 82, 73 and 93 uA up at tt, ss_hot and ff_cold; below that no mode-1 cycle can supply
+the load, and the mode rises to 3.9 to 4.1 at 20 uA. With the keeper off, mode 1 holds only from
+340, 132 and 1579 uA (a slip or two in a window below). With beta = 1 the mode is 2.4 to 3.9 and
+with beta = 0 it is 3.3 to 8.8 over the whole range (the map's table, `build/lcomap/lcomap.txt`).
+
 ## Second evaluation: clock buffer and ground current
 
 - **The first clock buffer with three RC stages drew 28 uA** (against 4 uA before). Cause: each
@@ -145,6 +185,11 @@ runs of its netlist, all on this machine.
 - **Icarus could not read OpenSTA's SDF** (3,360 errors). Cause: escaped names with dots or
   brackets, and no typical value in the triples. Fix: plain names, `write_sdf -include_typ`, and
   any SDF error fails the run.
+- **The planted logic fault was not caught in the first CI run of it** (commit 6039115): the
+  logic bench exited non-zero on 4657 failures, and signoff counts a bench that stops as no
+  catch. Fix: signoff's bench (`make logic-bench`) prints `failures = N` and exits 0 whenever
+  both programs ran, leaving N to the row; it still fails when either cannot run or prints no
+  figure. On a patched copy it printed 4657 failures and exited 0.
 - **The routed controller draws 405 uW at 50 MHz, eight times the plan's 50 uW** (`flow`,
   typical Liberty, mode-1 gate-level run of 200 cycles). Flops 157 uW, combinational logic
   128 uW, clock tree 121 uW (40 `buf_8` cells). Cause: 44 flops are clocked every cycle (the

@@ -1,0 +1,210 @@
+# cicldoripple datasheet
+
+cicldoripple is a digital LDO hard macro in IHP SG13G2 (`sg13_lv` devices) for an always-on
+domain. It takes VIN of 1.08 to 1.32 V and holds VOUT at VREF (0.9 V) for loads of 0.1 to 2 mA,
+clocked at 50 MHz. Once a clock, a StrongARM comparator decides whether VOUT is below VREF. Its
+decision drives a feed-forward branch of two units (beta = 2) at once, and a 64-bit thermometer
+shift register one cycle later, which turns on up to 64 replica-biased PMOS units of about 54 uA.
+The branch and a lead zero in the 400 pF output bank hold the limit cycle to mode 1, one
+comparator toggle each clock, where a plain shift-register LDO drifts into mode 3 to 5 at light
+load. A mode-1 cycle supplies a whole number of units plus one and a half, so a keeper adds the
+rest in sixteenths of a unit. VOUT's setpoint is the comparator's threshold alone, and no figure
+below is trimmed.
+
+```
+ VREF ─50Ω─┬─[C_ref 40p]                  CLK ─50Ω─[ldo_clkbuf]─ ck (controller)
+           │                                  EV2 ─▶ │ ─ ckc, sel (comparator: second evaluation)
+           ├──────────▶[ldo_bias]─VBP (gate-on rail of every cell driver, 27 pF)
+           ▼                                            ▼
+       [ldo_cmp] ◀── VOUT       RST_N, INIT[6:0], FINE_INIT[4:0], KEEP ─▶[ldo_ctrl]
+        │ UP, UP2 ─────────────▶ ldo_ctrl ─ EV2
+        │ UP ───────────▶ [ldo_ffwd] 2 units (β = 2) ──────────────────┐
+        └─▶ ldo_ctrl: therm[63:0] ─▶ 64 × [ldo_unit] ─────────────────┤
+                      quarter[4:0], fine[1:0] ─▶ 5 × [ldo_frac] (¼),   │
+                                                 3 × [ldo_fine] (1/16) ┤
+                                                                       ▼
+                                  VOUT ─┬─ C_hf 40 pF ─ VSS
+                                        └─ R_z 130 Ω ─ C_main 360 pF ─ VSS     [ldo_cap]
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VIN | supply | 1.08 to 1.32 V; feeds the units, the analog blocks and the controller |
+| VSS | supply | ground |
+| VOUT | output | the regulated output; the comparator senses it at the macro |
+| VREF | input | 0.9 V reference; it sees gate loads and the 40 pF C_ref only |
+| CLK | input | 50 MHz; the comparator decides on the rising edge |
+| RST_N | input | low holds the controller in reset; the register loads INIT and the keeper's word FINE_INIT on the clock edges while it is low, and the controller runs from the second rising edge after its release |
+| INIT[6:0] | input | units on after reset, 0 to 64 (0 in use) |
+| FINE_INIT[4:0] | input | the keeper's word after reset, in sixteenths of a unit, 0 to 23 (0 in use) |
+| KEEP | input | 1 turns the keeper and the comparator's second evaluations on; 0 holds the word |
+
+Tie INIT and FINE_INIT to 0 in use. The benches preset them from their own operating point so
+that a run starts near its steady state.
+
+## Operating conditions
+
+| item | range |
+|---|---|
+| VIN | 1.08 to 1.32 V (1.2 V nominal) |
+| temperature | -20 to 85 C |
+| VREF | 0.9 V, from a source of about 50 ohm |
+| clock | 50 MHz, edges of about 100 ps, from a source of about 50 ohm |
+| load | 0.1 to 2 mA steady; steps of 0.2 mA in 20 ns |
+
+The sign-off corners are tt (tt devices, 1.2 V, 27 C, typical passives), ss_hot (ss, 1.08 V,
+85 C, high resistance and capacitance) and ff_cold (ff, 1.32 V, -20 C, low resistance and
+capacitance).
+
+## Operation
+
+In steady state UP alternates every clock. On a cycle decided UP the branch adds two units at
+once and the register adds one unit on the next rising edge; on a cycle decided DOWN both go the
+other way, so the array alternates between k + 2 and k + 1 units plus the keeper's cells. The
+lead zero (R_z in series with C_main) makes VOUT jump with each change of current, which is what
+keeps the comparator toggling every clock. On two cycles out of four the comparator decides a
+second time, about 4 ns after the edge, into a latch of its own. A second decision equal to the
+cycle's own warns that the cycle sits near a slip, and the keeper's word steps away from that
+side. Slips step the word too, and after three slips in sixteen cycles the keeper scans the word
+until mode 1 holds. A word asked above its top carries four quarter cells into the register.
+Figure 1 shows the 1 mA cycle at tt.
+
+![VOUT and UP at 1 mA, tt](ripple_1ma.png)
+
+*Figure 1. The mode-1 cycle at 1 mA, tt: the last 8 cycles of the `reg` window (`make plots`,
+schematic).*
+
+After RST_N rises, the register climbs one unit a clock from INIT = 0 and the keeper holds off
+for its first cycles. Figure 2 shows a start from rest with VIN, VREF and CLK coming on at t = 0
+and RST_N released at 2 us. Note that VOUT sits near 0.1 V before the release: the branch follows
+the comparator's latch, not the reset, so with the clock running it regulates a little current
+into the 900 ohm load during reset. VOUT also overshoots by about 70 mV before it settles,
+because the register keeps climbing until VOUT plus the lead reaches VREF. Neither is yet covered
+by a row (see the open items below).
+
+![Start-up from rest, tt](startup.png)
+
+*Figure 2. Start-up from rest with a 900 ohm load, tt (`startup`, `make plots`, schematic).*
+
+A load step from 1.0 to 1.2 mA in 20 ns (Figure 3) is taken first by the branch and the lead,
+and the register then walks up one unit a clock.
+
+![Load step 1.0 to 1.2 mA, tt](load_step.png)
+
+*Figure 3. Load step from 1.0 to 1.2 mA in 20 ns, tt (`step`, `make plots`, schematic).*
+
+## Results
+
+Every figure below comes from `signoff run` in the CI run of commit CIRUN on a clean clone,
+worst over each corner's runs, unless the row names another run. The source column says what
+was simulated: "schematic" means every analog cell from its SPICE netlist, "layout" the drawn
+cell extracted with its loads from their netlists, "model" the real-number loop model with its
+parameters from that corner's block decks, and "RTL" or "routed" the controller's logic.
+
+| row | limit | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|
+| limit-cycle mode at 0.1, 0.5, 1 and 2 mA | ≤ 1 | 1 | 1 | 1 | schematic |
+| ripple at 1 mA (mV pk-pk) | ≤ 20 (stretch ≤ 10) | 9.23 | 7.96 | 12.70 (stretch missed) | schematic |
+| mean VOUT − VREF, 4 loads × 5 mismatch samples (mV) | ±20 | −2.03 to 2.01 | −2.41 to 1.77 | −2.00 to 2.49 | schematic |
+| VOUT − VREF at 1 mA (mV) | ±20 | 0.17 | 0.06 | 0.24 | schematic |
+| ground current at 1 mA (µA) | ≤ 50 | 47.2 | — | — | schematic |
+| undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.1 | 23.1 | 34.5 | schematic |
+| start-up after reset, from rest (µs) | ≤ 10 | 0.92 | 0.79 | 0.94 | schematic |
+| peak \|VOUT − VREF\| over the last 2 µs of start-up (mV) | — | 6.1 | 4.7 | 5.6 | schematic |
+| comparator offset sigma, 30 samples (mV) | ≤ 3 | 2.01 | — | — | layout (`ldo_cmp`) |
+| the same, schematic comparator (mV) | — | 1.79 | — | — | schematic |
+| array full scale at −20 and 85 °C (mA) | ≥ 2.5 | 3.41 to 3.48 | 3.20 to 3.21 | 3.59 to 3.64 | schematic |
+| feed-forward branch over one unit (beta) | 1.9 to 2.1 | 2.00 | 2.00 | 2.00 | layout (`ldo_ffwd`) |
+| bias servo phase margin (deg) | ≥ 60 | 89.2 | 91.7 | 62.4 | schematic |
+| ripple at 1 mA, model against transistors (mV) | ≤ 3 | 0.92 | 0.09 | 0.24 | model and schematic |
+| the model's ripple / the transistors' (mV), slips 0 / 0 | — | 10.55 / 9.64 | 8.17 / 8.08 | 12.39 / 12.15 | model and schematic |
+| worst LCO mode, 20 µA to 2 mA | ≤ 1 (stretch) | 3.94 (missed) | 3.86 (missed) | 4.14 (missed) | model |
+| controller bench failures | 0 | 0 | — | — | RTL |
+| unknown outputs after reset | 0 | 0 | — | — | RTL |
+| routing violations | 0 | 0 | — | — | routed |
+| setup slack, slow Liberty, 5 % derate (ns) | ≥ 0 | 1.13 | — | — | routed |
+| hold slack, fast Liberty, 5 % derate (ns) | ≥ 0 | 0.10 | — | — | routed |
+
+The controller is routed once, by the kit's stock OpenROAD flow at 50 MHz with the slow and fast
+Liberty corners and a 5 % derate (`flow`), and its slacks stand in the tt column. It takes
+13,086 um2 in 919 cells (100 flops, 8 `sg13g2_lgcp_1` clock gates). UP is constrained as an
+input 0.5 to 2.5 ns after CLK, the comparator's measured delay range. The routed clock latency at
+the fast corner is 0.25 to 0.31 ns; `reg` at ff_cold, 1 mA with 310 ps on the clock bridge held
+mode 1 with no slip and 11.95 mV of ripple, against 12.70 mV at the default 50 ps (schematic,
+once outside CI).
+
+## Quiescent current
+
+The ground current row counts the analog blocks only, as the specification defines it: 47.2 uA
+at tt and 1 mA (`reg`, schematic). The controller draws no current in those benches, because it
+runs as RTL through `d_cosim`. Its own power comes from the flow: 405 uW at 50 MHz at the typical
+Liberty, with the switching activity of a 200-cycle mode-1 gate-level run of the routed netlist
+(flops 157 uW, logic 128 uW, clock tree 121 uW; 44 flops clocked every cycle). That is 337.5 uA
+from 1.2 V, so the macro's whole quiescent current at tt and 1 mA is about 385 uA. The plan
+allows 50 uW for the controller and 60 uA for the whole, so this is the largest open item of the
+macro (`ctrl_power` in `signoff/pending`): the keeper's slow state is not clock-gated yet, and the
+clock tree is built of large buffers.
+
+## Minimum load
+
+With no load, the units that are off still leak into VOUT, so VOUT creeps up until some load
+draws the leakage. An off unit leaks 0.02 nA at tt, 0.11 nA at ss_hot and 1.4 nA at ff devices,
+1.32 V and 85 C (`unit`, schematic, this release's runs), so the 64 units, the branch and the
+keeper's cells leak about 0.1 uA at the worst. We state a minimum load of 1 uA for regulation.
+Mode 1 itself needs more: a mode-1 cycle supplies at least about 1.5 units (80 uA), so below
+that the loop holds VOUT in a cycle of a higher mode. The model's LCO map (Figure 4) shows mode
+1 from 82, 73 and 93 uA at tt, ss_hot and ff_cold, and modes of about 4 at 20 uA. The
+specification's range starts at 0.1 mA.
+
+![LCO map, model](lcomap.png)
+
+*Figure 4. LCO mode against load on the loop model, at each corner's parameters from the block
+decks, for beta = 0, 1 and 2 with the keeper on and off (`make lcomap`, model).*
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the figures
+below are estimates, not measurements of the clocked loop. The loop holds VOUT at the
+comparator's threshold, so the comparator's input-referred noise moves the cycle's position
+directly. Its thermal noise is estimated at 0.29, 0.32 and 0.27 mV rms at tt, ss_hot and ff_cold
+(`cmp_noise`, schematic: the input pair's gm over the first phase of an evaluation; the latch's
+and the tail's noise are left out, so the whole comparator's noise is higher). `.noise` at the
+DC point cannot give it, because there the latch sits balanced at the end of an evaluation. The
+array's own current noise comes from `.noise` (`array_noise`, schematic): 242, 110 and 270
+pA/sqrt(Hz) at 1 MHz with the units of a 1 mA cycle on, which charges the 400 pF bank by 29, 29
+and 40 uV rms in one 20 ns cycle, small beside the comparator's. The steady ripple of the cycle
+itself (the results table) is deterministic and much larger than either.
+
+## Layout
+
+The comparator and the feed-forward branch are drawn with Magic scripts, DRC and LVS clean, and
+judged on their extracted netlists in configurations of their own (`signoff/ldo_cmp.toml`,
+`signoff/ldo_ffwd.toml`). The comparator's input pair is a common-centroid quad with dummies
+(431 um2). The units, the bias servo, the bank and the controller are not drawn yet.
+
+![ldo_cmp layout](ldo_cmp_layout.png)
+
+*Figure 5. `ldo_cmp` (`make layout`, picture from `make layout-png`).*
+
+![ldo_ffwd layout](ldo_ffwd_layout.png)
+
+*Figure 6. `ldo_ffwd` (`make layout`, picture from `make layout-png`).*
+
+## Open items
+
+Every binding row of the specification is met on the runs above. What is not met or not built
+yet is listed in `signoff/pending`; for a user the items below matter most.
+
+| item | best figure | source |
+|---|---|---|
+| controller power | 405 uW at 50 MHz against the plan's 50 uW | routed, mode-1 activity |
+| mode 1 below about 80 uA | mode 3.9 to 4.1 at 20 uA (stretch row) | model |
+| regulator rows with the drawn comparator and branch in the loop | not yet run in CI: the rows above are judged with both on their schematics | schematic |
+| VOUT after a 2 → 0.1 mA release | 407 mV above VREF for about 2 us at ff_cold | schematic, once outside CI |
+| start-up overshoot | about 70 mV above VREF at tt (Figure 2) | schematic |
+| reset with no clock | the register loads its reset value only on a clock edge, and the branch follows the comparator's latch through reset | RTL and schematic |
+| ripple stretch goal | 12.70 mV at ff_cold against 10 mV | schematic |
+| the comparator's whole noise | input pair alone estimated, 0.27 to 0.32 mV rms | estimate |
+
