@@ -143,6 +143,13 @@ and its figures are in the design notes, **open** means it is listed in ``signof
        loads' schematics
      - ``signoff run`` on ``ldo_ffwd`` (``beta`` 2.0 on ``layout`` at the three corners,
        SIGNOFF PASS) and on ``ldo_cmp``, in place
+   * - R28
+     - shorter settles cannot bring CI to 200 core-minutes
+     - medium
+     - none yet: the lever is a cheaper simulated cycle, which the integrator's stops at latch
+       flips block (design notes)
+     - ``.ci/run`` prints its cores, wall time and the core-minutes of each bench
+       (``tools/ci_cost.tcl``), in place; the budget itself, open (``ci_time``)
    * - C1
      - keeper locked high after a drop from 2 mA to 0.1 mA
      - high

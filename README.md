@@ -36,7 +36,7 @@ comparator's threshold alone.
 
 ## Results
 
-Figures of `signoff run` in the CI run of commit CIRUN, worst over each corner's runs; met
+Figures of `signoff run` in the CI run of commit b312fed, worst over each corner's runs; met
 unless marked. 'Schematic' means every analog cell simulated from its SPICE netlist; 'layout' the
 drawn cell extracted, its loads from their netlists; 'model' the loop model with that corner's
 parameters from its block decks. The datasheet (`doc/datasheet.md`) gives the rest.
@@ -60,15 +60,17 @@ parameters from its block decks. The datasheet (`doc/datasheet.md`) gives the re
 | unknown outputs after reset | 0 | 0 | — | — | RTL |
 | routing violations; setup slack (slow), hold slack (fast), 5 % derate (ns) | 0; ≥ 0; ≥ 0 | 0; 1.13; 0.10 | — | — | routed |
 
-The controller's 405 µW (flow, typical Liberty, activity of a mode-1 gate-level run) is eight
-times the plan's 50 µW, so the macro's whole quiescent current is about 385 µA at tt, 1 mA; the
-keeper's slow state is not clock-gated yet (`signoff/pending`). The regulator's rows are still
-judged with the comparator and branch on their schematics; each drawn cell is judged extracted in
-its own configuration. Not covered by a row: a load release from 2 to 0.1 mA lifts VOUT 407 mV
-above VREF for about 2 us at ff_cold, since the register sheds one unit a clock (`reg` variant,
-schematic, once outside CI; design notes). Below about 80 µA no mode-1 cycle can supply the load,
-and the model shows modes of about 4 at 20 µA. CIRUN_TIME What is not met or not built yet is
-listed in `signoff/pending`.
+The controller's 405 µW (flow, typical Liberty, activity of a mode-1 gate-level run) is eight times
+the plan's 50 µW, so the macro's whole quiescent current is about 385 µA at tt, 1 mA; the keeper's
+slow state is not clock-gated yet (`signoff/pending`). The regulator's rows are still judged with
+the comparator and branch on their schematics; each drawn cell is judged extracted in its own
+configuration. Not covered by a row: a load release from 2 to 0.1 mA lifts VOUT 407 mV above VREF
+for about 2 us at ff_cold, since the register sheds one unit a clock (`reg` variant, schematic, once
+outside CI; design notes). Below about 80 µA no mode-1 cycle can supply the load, and the model
+shows modes of about 4 at 20 µA. That CI run took 3106 s on 8 cores, 314.6 core-minutes against a
+budget of 200 (reg 92.6, mean 77.1, startup 52.3, cmp_offset 37.7 in both configurations,
+model_agree 26.6 with its fault, step 17.6, the rest 10.7), so a 2-core machine would run past CI's
+120 minutes. What is not met or not built yet is listed in `signoff/pending`.
 
 ## Using it
 

@@ -97,7 +97,7 @@ and the register then walks up one unit a clock.
 
 ## Results
 
-Every figure below comes from `signoff run` in the CI run of commit CIRUN on a clean clone,
+Every figure below comes from `signoff run` in the CI run of commit b312fed on a clean clone,
 worst over each corner's runs, unless the row names another run. The source column says what
 was simulated: "schematic" means every analog cell from its SPICE netlist, "layout" the drawn
 cell extracted with its loads from their netlists, "model" the real-number loop model with its
@@ -149,14 +149,14 @@ clock tree is built of large buffers.
 
 ## Minimum load
 
-With no load, the units that are off still leak into VOUT, so VOUT creeps up until some load
-draws the leakage. An off unit leaks 0.02 nA at tt, 0.11 nA at ss_hot and 1.4 nA at ff devices,
-1.32 V and 85 C (`unit`, schematic, this release's runs), so the 64 units, the branch and the
-keeper's cells leak about 0.1 uA at the worst. We state a minimum load of 1 uA for regulation.
-Mode 1 itself needs more: a mode-1 cycle supplies at least about 1.5 units (80 uA), so below
-that the loop holds VOUT in a cycle of a higher mode. The model's LCO map (Figure 4) shows mode
-1 from 82, 73 and 93 uA at tt, ss_hot and ff_cold, and modes of about 4 at 20 uA. The
-specification's range starts at 0.1 mA.
+With no load, the units that are off still leak into VOUT, so VOUT creeps up until some load draws
+the leakage. An off unit leaks 0.02 nA at tt, 0.11 nA at ss_hot and 1.4 nA at ff devices, 1.32 V and
+85 C (`unit`, schematic, `signoff sim` runs outside CI), so the 64 units, the branch and the
+keeper's cells leak about 0.1 uA at the worst. We state a minimum load of 1 uA for regulation. Mode
+1 itself needs more: a mode-1 cycle supplies at least about 1.5 units (80 uA), so below that the
+loop holds VOUT in a cycle of a higher mode. The model's LCO map (Figure 4) shows mode 1 from 82, 73
+and 93 uA at tt, ss_hot and ff_cold, and modes of about 4 at 20 uA. The specification's range starts
+at 0.1 mA.
 
 ![LCO map, model](lcomap.png)
 
@@ -172,7 +172,8 @@ directly. Its thermal noise is estimated at 0.29, 0.32 and 0.27 mV rms at tt, ss
 (`cmp_noise`, schematic: the input pair's gm over the first phase of an evaluation; the latch's
 and the tail's noise are left out, so the whole comparator's noise is higher). `.noise` at the
 DC point cannot give it, because there the latch sits balanced at the end of an evaluation. The
-array's own current noise comes from `.noise` (`array_noise`, schematic): 242, 110 and 270
+array's own current noise comes from `.noise` (`array_noise`, schematic, `signoff sim` runs
+outside CI): 242, 110 and 270
 pA/sqrt(Hz) at 1 MHz with the units of a 1 mA cycle on, which charges the 400 pF bank by 29, 29
 and 40 uV rms in one 20 ns cycle, small beside the comparator's. The steady ripple of the cycle
 itself (the results table) is deterministic and much larger than either.
