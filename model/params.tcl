@@ -1,10 +1,9 @@
 # The loop model's corner parameters, simulated from the blocks inside a signoff command bench
 
 package require Tcl 8.6
+source [file join [file dirname [info script]] .. tools table.tcl]
 
 namespace eval params {
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-
     # the figures each block deck must print, as the benches that the decks follow name them
     variable figures {
         unit  {iu_ua gout_ua_per_v ifrac_ratio ifine_ratio}
@@ -39,7 +38,6 @@ proc params::writeDeck {dir name title body} {
 
 # ngspice in batch mode; every expected figure printed once as a decimal number
 proc params::simulate {dir name expected} {
-    variable number
     set log [file join $dir $name.log]
     set status [catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1} message]
     set channel [open $log r]
@@ -59,7 +57,7 @@ proc params::simulate {dir name expected} {
             if {[dict exists $found $key]} {
                 refuse "$name.sp printed $key twice"
             }
-            if {![regexp $number $value] || ![string is double -strict $value]} {
+            if {[catch {table::toNumber $value "$name.sp's $key"}]} {
                 refuse "$name.sp printed $key = '$value', not a number"
             }
             dict set found $key $value
