@@ -6,6 +6,7 @@
 #   make mismatch the same run as `make typ` with fixed-seed mismatch (5 samples)
 #   make layout   draws the comparator and the feed-forward branch with Magic (build/layout/)
 #   make lvs      DRC, LVS, extraction and the extracted netlist's rows of each drawn cell
+#   make bench-lib the regulator benches' step bound across latch flips (benches/latch_step.va)
 #   make model    the loop model (model/ldo_loop.sv around the controller's RTL), built by Verilator
 #   make keeper-study  the model runs that chose the keeper (doc/design-notes.md)
 #   make flow     the controller through the kit's stock OpenROAD flow, and its power (build/flow/)
@@ -25,28 +26,32 @@ include mk/rtl.mk
 include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/bench.mk
 
-typ: rtl
+# what the regulator benches load: the controller's library, both drawn cells, the step bound
+BENCH_DEPS := rtl layout bench-lib
+
+typ: $(BENCH_DEPS)
 	$(SIGNOFF) sim $(CONFIG) step --corner tt -j 1
 
-corners: rtl
+corners: $(BENCH_DEPS)
 	$(SIGNOFF) sim $(CONFIG) step --corner ss_hot,ff_cold -j 2
 
-mismatch: rtl
+mismatch: $(BENCH_DEPS)
 	$(SIGNOFF) sim $(CONFIG) step --corner tt --samples 5 -j 5
 
 unit-tests:
 	tclsh tests/all.tcl
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -t .
 
-signoff: rtl model
+signoff: $(BENCH_DEPS) model
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 test: rtl unit-tests signoff lvs
 
 # the three runs behind the datasheet's waveforms, then tools/plots.py
 SIM_DIR := build/signoff/cicldoripple.sim
-plots: rtl
+plots: $(BENCH_DEPS)
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(SIGNOFF) sim $(CONFIG) reg --corner tt --at iload=1m & r=$$!; \
 	$(SIGNOFF) sim $(CONFIG) step --corner tt & s=$$!; \

@@ -37,6 +37,12 @@ VF0 fi0 0 {vdd*(ficode-2*floor(ficode/2))}
 ILOAD vout 0 {iload}
 XDUT vin 0 vout vref clk rstn i6 i5 i4 i3 i2 i1 i0 keep fi4 fi3 fi2 fi1 fi0 cicldoripple
 
+* step bound across the comparator's latch flips (benches/latch_step.va, design notes)
+.control
+pre_osdi $ROOT/build/bench/latch_step.osdi
+.endc
+.include $ROOT/benches/latch_step.inc
+
 * probe cells on a buffered copy of the macro's VBP, on their own supply and 0.9 V drains: they
 * load nothing of the macro. Only in the operating point (probes = 1): the transient runs without
 * them, 9 % faster
@@ -116,6 +122,11 @@ alterparam probes = 0
 reset
 * 2. transient: 150 cycles to settle after the release at 60 ns, then 64 measured
 tran 0.5n 4.4u 0 1n
+let tlast = time[length(time)-1]
+if tlast < 4.4u - 1n
+  echo "reg: the transient ended early at $&tlast s, so it gives no figure"
+  quit 1
+end
 let t0 = 60n + 150*20n
 let t1 = t0 + 64*20n
 set s_t0 = "$&t0"

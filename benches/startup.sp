@@ -21,6 +21,13 @@ RCLK clks clk 50
 VRST rstn 0 PWL(0 0 {trel} 0 {trel+100p} {vdd})
 VKEEP keep 0 {vdd}
 XDUT vin 0 vout vref clk rstn 0 0 0 0 0 0 0 keep 0 0 0 0 0 cicldoripple
+
+* step bound across the comparator's latch flips (benches/latch_step.va, design notes)
+.control
+pre_osdi $ROOT/build/bench/latch_step.osdi
+.endc
+.include $ROOT/benches/latch_step.inc
+
 RLOAD vout 0 900
 VPTR ptr 0 {trel}
 VPTS pts 0 {tstop}
@@ -30,6 +37,11 @@ VPTS pts 0 {tstop}
 
 .control
 run
+let tlast = time[length(time)-1]
+if tlast < v(pts)[0] - 1n
+  echo "startup: the transient ended early at $&tlast s, so it gives no figure"
+  quit 1
+end
 * VOUT and VBP over the run, for the datasheet's plots (tools/plots.py)
 set wr_singlescale
 set wr_vecnames

@@ -143,6 +143,16 @@ and its figures are in the design notes, **open** means it is listed in ``signof
        loads' schematics
      - ``signoff run`` on ``ldo_ffwd`` (``beta`` 2.0 on ``layout`` at the three corners,
        SIGNOFF PASS) and on ``ldo_cmp``, in place
+   * - R27
+     - the integrator stops where a latch flips: a Newton attempt whose step spans a
+       regeneration diverges, since PSP through OSDI limits no voltage between iterations
+     - high
+     - a bench element (``benches/latch_step.va``) bounds the step to 50 ps while a latch of the
+       comparator decides or an edge that triggers one is in flight; a regulator bench whose
+       transient ends early says so and gives no figure
+     - the stopping ``reg`` run (ss_hot, 2 mA, both cells extracted) and all twelve ``reg`` runs
+       at ngspice's truncation tolerance with the bound ran through, recorded; CI prints its
+       count of stopped regulator runs (``tools/ci_cost.tcl``), in place
    * - R28
      - shorter settles cannot bring CI to 200 core-minutes
      - medium

@@ -43,8 +43,13 @@ proc tranDeck {root settle window} {
         "the controller's include"
     replaceIn text {^\.include \$ROOT/spice/cicldoripple\.spice$} ".include $root/spice/cicldoripple.spice" 1 \
         "the top level's include"
+    replaceIn text {^pre_osdi \$ROOT/build/bench/latch_step\.osdi$} "pre_osdi $root/build/bench/latch_step.osdi" 1 \
+        "the step bound's library"
+    replaceIn text {^\.include \$ROOT/benches/latch_step\.inc$} ".include $root/benches/latch_step.inc" 1 \
+        "the step bound's include"
     replaceIn text {^\.param iload=.*$} ".param iload=1m" 1 "the load parameter"
     replaceIn text {^(\.?tran 0\.5n) 4\.4u 0 1n$} "\\1 $stop 0 1n" 2 "the transient's stop time"
+    replaceIn text {^if tlast < 4\.4u - 1n$} "if tlast < $stop - 1n" 1 "the transient's end test"
     replaceIn text {^let t0 = 60n \+ 150\*20n$} "let t0 = 60n + $settle*20n" 1 "the window's start"
     replaceIn text {^let t1 = t0 \+ 64\*20n$} "let t1 = t0 + $window*20n" 1 "the window's end"
     replaceIn text {^(echo "ignd_ua = \$&ignd_ua")$} "\\1\nlet up = v(xdut.up)\nwrdata agree_trace.txt v(vout) up" 1 \

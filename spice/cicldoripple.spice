@@ -4,9 +4,10 @@
 * two rows of 32 units beside the bank, controller at the rows' end:
 *   t, q, f     controller to cell drivers, ~150 um of Metal2 at ~0.1 fF/um: 15 fF
 *   vbp         rail along both rows, ~700 um: 70 fF (beside the decap in ldo_bias)
-*   up, up2     comparator to branch and controller, ~100 um: 10 fF
-*   ck, ev2     clock buffer to controller, ~150 um: 15 fF; ckc, sel beside the comparator: 5 fF
+*   ck, ev2     clock buffer to controller, ~150 um: 15 fF
 *   VOUT        output bus, ~1 mm of wide metal: 150 fF
+* The comparator's and the branch's own nets (ckc, sel, up, up2) carry no estimate: the benches
+* simulate both cells extracted, with their drawn wiring.
 .subckt cicldoripple VIN VSS VOUT VREF CLK RST_N INIT6 INIT5 INIT4 INIT3 INIT2 INIT1 INIT0 KEEP
 + FI4 FI3 FI2 FI1 FI0
 * VREF decap equal to C_hf on VOUT, so that comparator kickback is common mode (design review R9)
@@ -95,12 +96,8 @@ XU62 VIN VSS vbp t62 VOUT ldo_unit
 XU63 VIN VSS vbp t63 VOUT ldo_unit
 * wire loads
 XCWvbp vbp VSS cparasitic c=70f
-XCWup up VSS cparasitic c=10f
 XCWck ck VSS cparasitic c=15f
 XCWout VOUT VSS cparasitic c=150f
-XCWup2 up2 VSS cparasitic c=10f
-XCWckc ckc VSS cparasitic c=5f
-XCWsel sel VSS cparasitic c=5f
 XCWev2 ev2 VSS cparasitic c=15f
 XCWq0 q0 VSS cparasitic c=15f
 XCWq1 q1 VSS cparasitic c=15f

@@ -7,7 +7,23 @@
 # threads, so its figure is its wall time, somewhat less than its core time.
 # Usage: tclsh tools/ci_cost.tcl BUILD_DIR TOTAL_CORE_MINUTES
 # Prints one line a configuration and bench, then the rest of the total (builds, layout checks,
-# the project's own tests). Exits non-zero if it finds no run.
+# the project's own tests), then the regulator runs whose transient stopped with "timestep too
+# small" (any log in the run's folder). Exits non-zero if it finds no run.
+
+# benches that simulate the whole regulator
+set regulatorBenches {reg mean step startup model_agree}
+
+proc stopped {dir} {
+    foreach f [glob -nocomplain -directory $dir -types f *.log] {
+        set channel [open $f]
+        set text [read $channel]
+        close $channel
+        if {[string match -nocase "*timestep too small*" $text]} {
+            return 1
+        }
+    }
+    return 0
+}
 
 proc runs {dir} {
     set found {}
@@ -37,6 +53,8 @@ if {![string is double -strict $total]} {
 array set cost {}
 array set count {}
 set unfinished 0
+set regulatorRuns 0
+set stops {}
 foreach run [runs $top] {
     set log $run
     set run [file dirname $log]
@@ -54,6 +72,12 @@ foreach run [runs $top] {
     }
     set dt [expr {[file mtime $log] - [file mtime $log.cmd]}]
     set key "$config $bench"
+    if {[lsearch -exact $regulatorBenches [lindex $bench 0]] >= 0} {
+        incr regulatorRuns
+        if {[stopped $run]} {
+            lappend stops [string range $run [string length $top] end]
+        }
+    }
     if {![info exists cost($key)]} {
         set cost($key) 0
         set count($key) 0
@@ -75,6 +99,10 @@ foreach key [lsort [array names cost]] {
 }
 puts [format "%-40s %6s %14.1f" "runs in all" "" $sum]
 puts [format "%-40s %6s %14.1f" "the rest (builds, layout, own tests)" "" [expr {$total - $sum}]]
+puts "stopped regulator runs (timestep too small): [llength $stops] of $regulatorRuns"
+foreach run $stops {
+    puts "  $run"
+}
 if {$unfinished > 0} {
     puts "ci_cost: $unfinished runs left no log"
     exit 1

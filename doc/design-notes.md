@@ -283,6 +283,36 @@ runs of its netlist, all on this machine.
   against 8.6), but 3 of the 12 runs stopped, 5.0 and 7.6 ns into a cycle (second evaluations)
   and 11.3 ns (the UP latch after the falling edge, an iterate putting UPB at +697 V). Attempts
   diverge wherever a latch flips, so such windows would cover most of the cycle.
+- **`reg` at ss_hot, 2 mA with both cells extracted stopped in the StrongARM's regeneration; a
+  step bound while a latch decides mends it** (`signoff sim` of that run at ngspice's default step
+  control, with a debugging shim around the kit's `psp103.osdi` that printed the terminal voltages
+  each PSP evaluation read; the shim is not part of the project). The last accepted point lies at
+  2.00125 us, 1.25 ns after a clock edge, in the first evaluation. OA and OB were at 0.58 V, 6 mV
+  apart, falling together at about 0.4 V/ns, and the step had doubled from 45 to 90 to 181 ps,
+  because the truncation error of a smoothly moving common mode hides a difference of a few
+  millivolts. The next attempt, 239 ps, spans the regeneration. Its second iterate still lay near
+  the latch (OA 0.50 V, OB 0.54 V, XA 0.17 V), the third put OA at -5.1 kV, OB at +4.5 kV and XA at
+  +428 V, and the seventh was NaN, from which every retry (30 ps and down) started. Over a step
+  longer than the latch's regeneration time constant C/gm the differential mode of the Newton
+  matrix (C/h less the pair's gm) passes through zero, so an update is unbounded, and PSP through
+  OSDI limits no device voltage between iterations as SPICE's own models do. Under XSPICE's looser
+  truncation tolerance (xtrtol 7) with a bound on the latches' outputs alone, `reg` at ff_cold,
+  0.1 mA stopped at the select edge 2.2 ns after the clock edge, where the UP2 latch starts to
+  follow SEL before either output moves. Fix: the regulator benches carry a bench element
+  (`benches/latch_step.va`, Verilog-A through OpenVAF, drawing no current) that bounds the next
+  step to 50 ps while the StrongARM, the UP or the UP2 latch is undecided, and while the
+  comparator's clock, select, the delay chain's sharp nodes or the latches' set and reset inputs
+  lie inside the rails' band. A first version (25 ps, outputs only) ran the stopping run through.
+  With the bound, XSPICE's tolerance goes back to ngspice's default 7. `reg` at tt, 1 mA, both
+  cells extracted, read ripple 9.138 mV, mean +0.389 mV, ground current 47.97 uA and 32 keeper
+  steps, against 9.129, +0.393, 48.08 and 32 at tolerance 1 with the bound and 9.134, +0.411, 47.89
+  and 32 without it (the 64-cycle ripple over seven windows starting 90 to 150 cycles in spans
+  9.13-9.23 mV at tolerance 1), in 219 s against 338 s. With the outputs' bound alone, tolerance 7
+  read 10.56 mV, 26 keeper steps and 75 uV of VBP drift: the edges need it too. All twelve `reg`
+  runs (three corners, four loads, both cells extracted, tolerance 7 with the bound) held mode 1
+  without a slip and without a stop, ripple 9.14 / 7.67 / 12.51 mV at 1 mA, 47 core-minutes in
+  all. The `cmp_offset` deck at a 1 ns step cap (no A device, so at tolerance 7) stopped 5 of 12
+  samples at tt, and none with the bound.
 - **Fewer simulated cycles and devices for the CI budget** (`signoff sim`, tt, schematic, each
   against the CI run of 0600e01): the four probe cells of `reg`, `mean` and `step` now exist only in
   the operating point (`.if`), 9 % faster, `reg` at 1 mA ripple 9.2304 against 9.2321 mV, mean
@@ -475,3 +505,5 @@ schematic (30, 30 and 10 mismatch samples).
   no figure there and the run would have failed. For it the branch's one-unit fault patched the
   drawing too (beta 1.00 under it at the three corners). Switched back to the schematics in the
   models configuration; the drawn cells stay judged extracted in their analog configurations.
+  Mended by the step bound while a latch decides (above): every bench now simulates both cells
+  extracted.
