@@ -156,10 +156,11 @@ and its figures are in the design notes, **open** means it is listed in ``signof
    * - R28
      - shorter settles cannot bring CI to 200 core-minutes
      - medium
-     - none yet: the lever is a cheaper simulated cycle, which the integrator's stops at latch
-       flips block (design notes)
+     - a cheaper simulated cycle: with the step bound of R27, XSPICE's truncation tolerance back
+       at ngspice's 7 (about half the time points, the same figures within their noise)
      - ``.ci/run`` prints its cores, wall time and the core-minutes of each bench
-       (``tools/ci_cost.tcl``), in place; the budget itself, open (``ci_time``)
+       (``tools/ci_cost.tcl``), in place; the CI run of 4fcfde2 took 208.2 core-minutes against
+       343.4 before, so the budget of 200 is still missed, open (``ci_time``)
    * - C1
      - keeper locked high after a drop from 2 mA to 0.1 mA
      - high

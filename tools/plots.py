@@ -28,7 +28,7 @@ def trace(path):
 
 
 def save(fig, out, run):
-    meta = {"Title": os.path.basename(out), "Source": f"tools/plots.py from {run} (schematic)"}
+    meta = {"Title": os.path.basename(out), "Source": f"tools/plots.py from {run} (comparator and branch extracted)"}
     fig.savefig(out, dpi=100, metadata=meta)
     plt.close(fig)
 
@@ -46,7 +46,7 @@ def ripple(run, out):
                                  gridspec_kw={"height_ratios": [3, 1]})
     a1.plot(t, v, lw=1)
     a1.set_ylabel("VOUT - VREF (mV)")
-    a1.set_title("1 mA, tt: mode-1 limit cycle (reg, schematic)")
+    a1.set_title("1 mA, tt: mode-1 limit cycle (reg, core extracted)")
     a1.grid(True, lw=0.3)
     a2.plot(t, up, lw=1, color="C1")
     a2.set_ylabel("UP (V)")
@@ -67,7 +67,7 @@ def step(run, out):
     a.axvline(0, color="k", lw=0.5, ls=":")
     a.set_xlabel("time after the step (ns)")
     a.set_ylabel("VOUT - VREF (mV)")
-    a.set_title("load step 1.0 to 1.2 mA in 20 ns, tt (step, schematic)")
+    a.set_title("load step 1.0 to 1.2 mA in 20 ns, tt (step, core extracted)")
     a.grid(True, lw=0.3)
     fig.tight_layout()
     save(fig, out, run)
@@ -82,7 +82,7 @@ def startup(run, out):
     a.axvline(2.0, color="k", lw=0.5, ls=":")
     a.set_xlabel("time from power-up (us); RST_N released at 2 us")
     a.set_ylabel("V")
-    a.set_title("start-up from rest, 1 mA resistive load, tt (startup, schematic)")
+    a.set_title("start-up from rest, 1 mA resistive load, tt (startup, core extracted)")
     a.legend(loc="lower right")
     a.grid(True, lw=0.3)
     fig.tight_layout()

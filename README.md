@@ -36,41 +36,49 @@ comparator's threshold alone.
 
 ## Results
 
-Figures of `signoff run` in the CI run of commit b312fed, worst over each corner's runs; met
-unless marked. 'Schematic' means every analog cell simulated from its SPICE netlist; 'layout' the
-drawn cell extracted, its loads from their netlists; 'model' the loop model with that corner's
-parameters from its block decks. The datasheet (`doc/datasheet.md`) gives the rest.
+Figures of `signoff run` in the CI run of commit 4fcfde2, worst over each corner's runs; met
+unless marked. 'Core extracted' means the comparator and the feed-forward branch simulated from
+their extracted layouts, the other analog cells (units, keeper cells, clock buffer, bias servo,
+bank) from their SPICE netlists, which is how every regulator bench now runs; 'layout' the drawn
+cell alone extracted, its loads from their netlists; 'schematic' every cell from its netlist;
+'model' the loop model with that corner's parameters from its block decks. The datasheet
+(`doc/datasheet.md`) gives the rest.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| limit-cycle mode, 0.1 / 0.5 / 1 / 2 mA | ≤ 1 | 1 | 1 | 1 | schematic |
-| ripple at 1 mA (mV) | ≤ 20 (stretch ≤ 10) | 9.2 | 8.0 | 12.7 (stretch missed) | schematic |
-| mean VOUT − VREF, 4 loads × 5 mismatch samples (mV) | ±20 | -2.0 to 2.0 | -2.4 to 1.8 | -2.0 to 2.5 | schematic |
-| VOUT − VREF at 1 mA (mV) | ±20 | 0.17 | 0.06 | 0.24 | schematic |
-| ground current at 1 mA (µA); the controller beside it | ≤ 50 | 47.2; controller 405 µW (337.5 µA), whole ≈ 385 µA | — | — | schematic; routed |
-| undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.1 | 23.1 | 34.5 | schematic |
-| start-up after reset (µs) | ≤ 10 | 0.92 | 0.79 | 0.94 | schematic |
+| limit-cycle mode, 0.1 / 0.5 / 1 / 2 mA | ≤ 1 | 1 | 1 | 1 | core extracted |
+| ripple at 1 mA (mV) | ≤ 20 (stretch ≤ 10) | 9.1 | 7.7 | 12.5 (stretch missed) | core extracted |
+| mean VOUT − VREF, 4 loads × 5 mismatch samples (mV) | ±20 | -2.8 to 2.7 | -4.3 to 4.3 | -3.3 to 3.3 | core extracted |
+| VOUT − VREF at 1 mA (mV) | ±20 | 0.39 | -0.67 | -0.02 | core extracted |
+| ground current at 1 mA (µA); the controller beside it | ≤ 50 | 48.0; controller 405 µW (337.5 µA), whole ≈ 385 µA | — | — | core extracted; routed |
+| undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.1 | 23.2 | 32.8 | core extracted |
+| start-up after reset (µs) | ≤ 10 | 0.92 | 0.79 | 1.01 | core extracted |
 | comparator offset sigma, 30 samples (mV) | ≤ 3 | 2.01 | — | — | layout |
 | full scale at −20 / 85 °C (mA) | ≥ 2.5 | 3.41 to 3.48 | 3.20 to 3.21 | 3.59 to 3.64 | schematic |
 | feed-forward branch strength | 1.9 to 2.1 | 2.00 | 2.00 | 2.00 | layout |
-| bias servo phase margin (deg) | ≥ 60 | 89.2 | 91.7 | 62.4 | schematic |
-| ripple, model against transistors (mV) | ≤ 3 | 0.92 | 0.09 | 0.24 | model, schematic |
-| worst LCO mode, 20 µA to 2 mA | ≤ 1 (stretch) | 3.9 (missed) | 3.9 (missed) | 4.1 (missed) | model |
+| bias servo phase margin (deg) | ≥ 60 | 89.2 | 91.7 | 62.5 | schematic |
+| ripple, model against transistors (mV) | ≤ 3 | 0.37 | 0.55 | 1.42 | model, core extracted |
+| worst LCO mode, 20 µA to 2 mA | ≤ 1 (stretch) | 3.9 (missed) | 4.0 (missed) | 4.1 (missed) | model |
 | controller bench failures | 0 | 0 | — | — | RTL |
 | unknown outputs after reset | 0 | 0 | — | — | RTL |
 | routing violations; setup slack (slow), hold slack (fast), 5 % derate (ns) | 0; ≥ 0; ≥ 0 | 0; 1.13; 0.10 | — | — | routed |
 
 The controller's 405 µW (flow, typical Liberty, activity of a mode-1 gate-level run) is eight times
 the plan's 50 µW, so the macro's whole quiescent current is about 385 µA at tt, 1 mA; the keeper's
-slow state is not clock-gated yet (`signoff/pending`). The regulator's rows are still judged with
-the comparator and branch on their schematics; each drawn cell is judged extracted in its own
-configuration. Not covered by a row: a load release from 2 to 0.1 mA lifts VOUT 407 mV above VREF
-for about 2 us at ff_cold, since the register sheds one unit a clock (`reg` variant, schematic, once
-outside CI; design notes). Below about 80 µA no mode-1 cycle can supply the load, and the model
-shows modes of about 4 at 20 µA. That CI run took 3106 s on 8 cores, 314.6 core-minutes against a
-budget of 200 (reg 92.6, mean 77.1, startup 52.3, cmp_offset 37.7 in both configurations,
-model_agree 26.6 with its fault, step 17.6, the rest 10.7), so a 2-core machine would run past CI's
-120 minutes. What is not met or not built yet is listed in `signoff/pending`.
+slow state is not clock-gated yet (`signoff/pending`). Not covered by a row: a load release from 2
+to 0.1 mA lifts VOUT 407 mV above VREF for about 2 us at ff_cold, since the register sheds one unit
+a clock (`reg` variant, schematic, once outside CI; design notes). Below about 80 µA no mode-1
+cycle can supply the load, and the model shows modes of about 4 at 20 µA.
+
+The regulator benches bound ngspice's time step to 50 ps while a latch of the comparator decides
+(`benches/latch_step.va`, a Verilog-A element that draws no current, built by OpenVAF). Without
+it, a Newton attempt whose step spans a regeneration can diverge, since PSP through OSDI limits no
+voltage between iterations, and the run stops with "timestep too small" (design notes). With it
+none of the 84 regulator runs of that CI run stopped, at ngspice's own truncation tolerance. That
+CI run took 2036 s on 8 cores, 208.2 core-minutes against a budget of 200 (reg 49.7, mean 41.9,
+cmp_offset 43.1 in both configurations, startup 32.7, model_agree 19.5 with its fault, step 10.6,
+the rest 10.7), so the budget is still missed by 8 core-minutes. What is not met or not built yet
+is listed in `signoff/pending`.
 
 ## Using it
 
@@ -111,7 +119,7 @@ designing, one bench at one corner:
 | `flow/` | the controller's stock-flow script, its constraints and its mode-1 power run |
 | `model/` | the real-number loop model `ldo_loop.sv` (around the controller's RTL), its per-corner parameters from block decks, the agreement and LCO-map benches, the keeper study |
 | `layout/` | the Magic scripts of `ldo_cmp` and `ldo_ffwd` |
-| `benches/` | plain ngspice decks, one a bench (names fixed by the specification) |
+| `benches/` | plain ngspice decks, one a bench (names fixed by the specification), and the regulator benches' step bound `latch_step.va` |
 | `tools/` | the limit-cycle mode counter `lco.tcl` (the `reg` bench's post script) and the agreement measure `agree.tcl` (product code), the plots, CI's cost per bench |
 | `tests/` | tests of the counter and the agreement measure (tcltest) and of the controller; `tests/cases/` the project's own inputs, `tests/faults/` the planted faults |
 | `doc/datasheet.md` | the macro for its users: pins, operating range, every row's figure and source |
@@ -119,5 +127,5 @@ designing, one bench at one corner:
 | `doc/design_review.rst` | the design review's cases, their fixes and the tests that cover them |
 
 Tools used: ngspice with `d_cosim` and Verilator (`vlnggen`), Icarus Verilog, Yosys and the
-OpenROAD flow scripts (`$FLOW_HOME`), Magic, KLayout (for the layout pictures), Tcl, Python 3
+OpenROAD flow scripts (`$FLOW_HOME`), Magic, KLayout (for the layout pictures), OpenVAF (the benches' step bound), Tcl, Python 3
 with matplotlib (plots only), `signoff`.

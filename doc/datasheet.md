@@ -74,53 +74,55 @@ Figure 1 shows the 1 mA cycle at tt.
 ![VOUT and UP at 1 mA, tt](ripple_1ma.png)
 
 *Figure 1. The mode-1 cycle at 1 mA, tt: the last 8 cycles of the `reg` window (`make plots`,
-schematic).*
+core extracted).*
 
 After RST_N rises, the register climbs one unit a clock from INIT = 0 and the keeper holds off
 for its first cycles. Figure 2 shows a start from rest with VIN, VREF and CLK coming on at t = 0
 and RST_N released at 2 us. Note that VOUT sits near 0.1 V before the release: the branch follows
 the comparator's latch, not the reset, so with the clock running it regulates a little current
-into the 900 ohm load during reset. VOUT also overshoots by about 70 mV before it settles,
+into the 900 ohm load during reset. VOUT also overshoots by about 75 mV before it settles,
 because the register keeps climbing until VOUT plus the lead reaches VREF. Neither is yet covered
 by a row (see the open items below).
 
 ![Start-up from rest, tt](startup.png)
 
-*Figure 2. Start-up from rest with a 900 ohm load, tt (`startup`, `make plots`, schematic).*
+*Figure 2. Start-up from rest with a 900 ohm load, tt (`startup`, `make plots`, core extracted).*
 
 A load step from 1.0 to 1.2 mA in 20 ns (Figure 3) is taken first by the branch and the lead,
 and the register then walks up one unit a clock.
 
 ![Load step 1.0 to 1.2 mA, tt](load_step.png)
 
-*Figure 3. Load step from 1.0 to 1.2 mA in 20 ns, tt (`step`, `make plots`, schematic).*
+*Figure 3. Load step from 1.0 to 1.2 mA in 20 ns, tt (`step`, `make plots`, core extracted).*
 
 ## Results
 
-Every figure below comes from `signoff run` in the CI run of commit b312fed on a clean clone,
+Every figure below comes from `signoff run` in the CI run of commit 4fcfde2 on a clean clone,
 worst over each corner's runs, unless the row names another run. The source column says what
-was simulated: "schematic" means every analog cell from its SPICE netlist, "layout" the drawn
-cell extracted with its loads from their netlists, "model" the real-number loop model with its
+was simulated: "core extracted" means the comparator and the feed-forward branch from their
+extracted layouts and the other analog cells from their SPICE netlists (every regulator bench
+runs so), "schematic" every analog cell from its SPICE netlist, "layout" the drawn cell alone
+extracted with its loads from their netlists, "model" the real-number loop model with its
 parameters from that corner's block decks, and "RTL" or "routed" the controller's logic.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| limit-cycle mode at 0.1, 0.5, 1 and 2 mA | ≤ 1 | 1 | 1 | 1 | schematic |
-| ripple at 1 mA (mV pk-pk) | ≤ 20 (stretch ≤ 10) | 9.23 | 7.96 | 12.70 (stretch missed) | schematic |
-| mean VOUT − VREF, 4 loads × 5 mismatch samples (mV) | ±20 | −2.03 to 2.01 | −2.41 to 1.77 | −2.00 to 2.49 | schematic |
-| VOUT − VREF at 1 mA (mV) | ±20 | 0.17 | 0.06 | 0.24 | schematic |
-| ground current at 1 mA (µA) | ≤ 50 | 47.2 | — | — | schematic |
-| undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.1 | 23.1 | 34.5 | schematic |
-| start-up after reset, from rest (µs) | ≤ 10 | 0.92 | 0.79 | 0.94 | schematic |
-| peak \|VOUT − VREF\| over the last 2 µs of start-up (mV) | — | 6.1 | 4.7 | 5.6 | schematic |
+| limit-cycle mode at 0.1, 0.5, 1 and 2 mA | ≤ 1 | 1 | 1 | 1 | core extracted |
+| ripple at 1 mA (mV pk-pk) | ≤ 20 (stretch ≤ 10) | 9.14 | 7.67 | 12.51 (stretch missed) | core extracted |
+| mean VOUT − VREF, 4 loads × 5 mismatch samples (mV) | ±20 | −2.75 to 2.67 | −4.28 to 4.30 | −3.26 to 3.28 | core extracted |
+| VOUT − VREF at 1 mA (mV) | ±20 | 0.39 | −0.67 | −0.02 | core extracted |
+| ground current at 1 mA (µA) | ≤ 50 | 48.0 | — | — | core extracted |
+| undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.1 | 23.2 | 32.8 | core extracted |
+| start-up after reset, from rest (µs) | ≤ 10 | 0.92 | 0.79 | 1.01 | core extracted |
+| peak \|VOUT − VREF\| over the last 2 µs of start-up (mV) | — | 5.7 | 5.8 | 6.1 | core extracted |
 | comparator offset sigma, 30 samples (mV) | ≤ 3 | 2.01 | — | — | layout (`ldo_cmp`) |
-| the same, schematic comparator (mV) | — | 1.79 | — | — | schematic |
+| the same, schematic comparator (mV) | — | 1.79 | — | — | schematic (CI run of b312fed) |
 | array full scale at −20 and 85 °C (mA) | ≥ 2.5 | 3.41 to 3.48 | 3.20 to 3.21 | 3.59 to 3.64 | schematic |
 | feed-forward branch over one unit (beta) | 1.9 to 2.1 | 2.00 | 2.00 | 2.00 | layout (`ldo_ffwd`) |
-| bias servo phase margin (deg) | ≥ 60 | 89.2 | 91.7 | 62.4 | schematic |
-| ripple at 1 mA, model against transistors (mV) | ≤ 3 | 0.92 | 0.09 | 0.24 | model and schematic |
-| the model's ripple / the transistors' (mV), slips 0 / 0 | — | 10.55 / 9.64 | 8.17 / 8.08 | 12.39 / 12.15 | model and schematic |
-| worst LCO mode, 20 µA to 2 mA | ≤ 1 (stretch) | 3.94 (missed) | 3.86 (missed) | 4.14 (missed) | model |
+| bias servo phase margin (deg) | ≥ 60 | 89.2 | 91.7 | 62.5 | schematic |
+| ripple at 1 mA, model against transistors (mV) | ≤ 3 | 0.37 | 0.55 | 1.42 | model and core extracted |
+| the model's ripple / the transistors' (mV), slips 0 / 0 | — | 9.99 / 9.62 | 7.68 / 8.24 | 11.08 / 12.51 | model and core extracted |
+| worst LCO mode, 20 µA to 2 mA | ≤ 1 (stretch) | 3.94 (missed) | 4.00 (missed) | 4.14 (missed) | model |
 | controller bench failures | 0 | 0 | — | — | RTL |
 | unknown outputs after reset | 0 | 0 | — | — | RTL |
 | routing violations | 0 | 0 | — | — | routed |
@@ -137,8 +139,8 @@ once outside CI).
 
 ## Quiescent current
 
-The ground current row counts the analog blocks only, as the specification defines it: 47.2 uA
-at tt and 1 mA (`reg`, schematic). The controller draws no current in those benches, because it
+The ground current row counts the analog blocks only, as the specification defines it: 48.0 uA
+at tt and 1 mA (`reg`, core extracted). The controller draws no current in those benches, because it
 runs as RTL through `d_cosim`. Its own power comes from the flow: 405 uW at 50 MHz at the typical
 Liberty, with the switching activity of a 200-cycle mode-1 gate-level run of the routed netlist
 (flops 157 uW, logic 128 uW, clock tree 121 uW; 44 flops clocked every cycle). That is 337.5 uA
@@ -182,7 +184,7 @@ itself (the results table) is deterministic and much larger than either.
 
 The comparator and the feed-forward branch are drawn with Magic scripts, DRC and LVS clean, and
 judged on their extracted netlists in configurations of their own (`signoff/ldo_cmp.toml`,
-`signoff/ldo_ffwd.toml`). The comparator's input pair is a common-centroid quad with dummies
+`signoff/ldo_ffwd.toml`). Every regulator bench simulates both extracted too. The comparator's input pair is a common-centroid quad with dummies
 (431 um2). The units, the bias servo, the bank and the controller are not drawn yet.
 
 ![ldo_cmp layout](ldo_cmp_layout.png)
@@ -202,10 +204,9 @@ yet is listed in `signoff/pending`; for a user the items below matter most.
 |---|---|---|
 | controller power | 405 uW at 50 MHz against the plan's 50 uW | routed, mode-1 activity |
 | mode 1 below about 80 uA | mode 3.9 to 4.1 at 20 uA (stretch row) | model |
-| regulator rows with the drawn comparator and branch in the loop | not yet run in CI: the rows above are judged with both on their schematics | schematic |
 | VOUT after a 2 → 0.1 mA release | 407 mV above VREF for about 2 us at ff_cold | schematic, once outside CI |
-| start-up overshoot | about 70 mV above VREF at tt (Figure 2) | schematic |
+| start-up overshoot | about 75 mV above VREF at tt (Figure 2) | core extracted |
 | reset with no clock | the register loads its reset value only on a clock edge, and the branch follows the comparator's latch through reset | RTL and schematic |
-| ripple stretch goal | 12.70 mV at ff_cold against 10 mV | schematic |
+| ripple stretch goal | 12.51 mV at ff_cold against 10 mV | core extracted |
 | the comparator's whole noise | input pair alone estimated, 0.27 to 0.32 mV rms | estimate |
 

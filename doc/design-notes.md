@@ -312,7 +312,16 @@ runs of its netlist, all on this machine.
   runs (three corners, four loads, both cells extracted, tolerance 7 with the bound) held mode 1
   without a slip and without a stop, ripple 9.14 / 7.67 / 12.51 mV at 1 mA, 47 core-minutes in
   all. The `cmp_offset` deck at a 1 ns step cap (no A device, so at tolerance 7) stopped 5 of 12
-  samples at tt, and none with the bound.
+  samples at tt, and none with the bound. In the whole CI run of 4fcfde2 (clean clone, 8 cores)
+  none of the 84 regulator runs stopped, and CI took 208.2 core-minutes against 343.4 in the run
+  of ecded27: reg 49.7 against 98.1, mean 41.9 against 88.5, startup 32.7 against 57.4, step 10.6
+  against 19.1. The budget of 200 is still missed (`ci_time`).
+- **`cmp_offset` at a 200 ps step cap with the bound was slower, not faster** (`signoff sim` on
+  `ldo_cmp`, 30 extracted samples at tt, after the CI run of 4fcfde2). The 30 offsets moved by
+  under 0.002 mV but for one sample whose ramp flipped a clock earlier (0.84 against 0.46 mV, the
+  ramp's 0.4 mV step), sigma 2.004 against 2.012 mV, but the runs took 1556 core-seconds against
+  1305 at the 50 ps cap: in phase 2 the clock buffer's delay chain runs every cycle, and the bound
+  holds each of its edges. Not kept: the deck stays at 50 ps without the bound.
 - **Fewer simulated cycles and devices for the CI budget** (`signoff sim`, tt, schematic, each
   against the CI run of 0600e01): the four probe cells of `reg`, `mean` and `step` now exist only in
   the operating point (`.if`), 9 % faster, `reg` at 1 mA ripple 9.2304 against 9.2321 mV, mean
