@@ -135,32 +135,52 @@ module ldo_ctrl #(
 
   wire [4:0] fine_init_c = (fine_init > word_max) ? word_max : fine_init;
 
+  // fast state: changes every cycle of mode 1
   always_ff @(posedge clk)
+    if (!rst_i_n) begin
+      wcount <= 4'd0;
+      d_last <= 1'b0;
+      d_last2 <= 1'b1;
+    end else begin
+      d_last <= up_q;
+      d_last2 <= d_last;
+      // slip windows run back to back; one starts with each escape
+      wcount <= (!active || win_end || esc_on) ? 4'd0 : wcount + 4'd1;
+    end
+
+  // slow state: its own clock gate, open only in reset and in a cycle where some of it changes
+  wire [4:0] hold_n   = (hold != 5'd0) ? hold - 5'd1 : hold;
+  wire [1:0] nslip_w  = (!active || win_end || esc_on) ? 2'd0 : nslip_n;
+  wire       escape_n = !active ? 1'b0 : (esc_on ? 1'b1 : (esc_off ? 1'b0 : escape));
+  wire [1:0] ecount_n = (!escape || esc_tick) ? 2'(ESC_EVERY - 1) : ecount - 2'd1;
+  wire       eslip_n  = (!escape || esc_tick) ? 1'b0 : (eslip | slip);
+  wire [3:0] clean_n  = slip ? 4'd0 : ((clean == 4'd15) ? clean : clean + 4'd1);
+  wire       carry_n  = norm & up_q & (over | carry_p);
+  wire [20:0] slow   = {word, hold, nslip, escape, ecount, eslip, clean, carry_p};
+  wire [20:0] slow_n = {word_n, hold_n, nslip_w, escape_n, ecount_n, eslip_n, clean_n, carry_n};
+
+  logic slow_clk;
+  ldo_clkgate u_slow_gate (.clk(clk), .en(~rst_i_n | (slow_n != slow)), .gclk(slow_clk));
+
+  always_ff @(posedge slow_clk)
     if (!rst_i_n) begin
       word   <= fine_init_c;
       hold   <= 5'(HOLD);
-      wcount <= 4'd0;
       nslip  <= 2'd0;
       escape <= 1'b0;
       ecount <= 2'd0;
       eslip  <= 1'b0;
       clean  <= 4'd0;
-      d_last <= 1'b0;
-      d_last2 <= 1'b1;
       carry_p <= 1'b0;
     end else begin
-      carry_p <= norm & up_q & (over | carry_p);
-      d_last <= up_q;
-      d_last2 <= d_last;
-      hold   <= (hold != 5'd0) ? hold - 5'd1 : hold;
       word   <= word_n;
-      // slip windows run back to back; one starts with each escape
-      wcount <= (!active || win_end || esc_on) ? 4'd0 : wcount + 4'd1;
-      nslip  <= (!active || win_end || esc_on) ? 2'd0 : nslip_n;
-      escape <= !active ? 1'b0 : (esc_on ? 1'b1 : (esc_off ? 1'b0 : escape));
-      ecount <= (!escape || esc_tick) ? 2'(ESC_EVERY - 1) : ecount - 2'd1;
-      eslip  <= (!escape || esc_tick) ? 1'b0 : (eslip | slip);
-      clean  <= slip ? 4'd0 : ((clean == 4'd15) ? clean : clean + 4'd1);
+      hold   <= hold_n;
+      nslip  <= nslip_w;
+      escape <= escape_n;
+      ecount <= ecount_n;
+      eslip  <= eslip_n;
+      clean  <= clean_n;
+      carry_p <= carry_n;
     end
 
   always_comb
