@@ -58,9 +58,9 @@ and its figures are in the design notes, **open** means it is listed in ``signof
      - controller power seven times its budget
      - medium
      - clock gating in 8-bit groups
-     - ``flow`` prints the routed controller's power from a mode-1 gate-level run (405 uW,
-       beside ``ignd_ua`` in the README and the datasheet), in place; over the 50 uW plan,
-       open (``ctrl_power``)
+     - ``flow`` prints the routed controller's power from a mode-1 gate-level run (330 uW with
+       the keeper's slow state gated too, beside ``ignd_ua`` in the README and the datasheet), in
+       place; over the 50 uW plan, open (``ctrl_power``)
    * - R8
      - a 4 uA comparator cannot reach the offset
      - high
@@ -161,6 +161,13 @@ and its figures are in the design notes, **open** means it is listed in ``signof
      - ``.ci/run`` prints its cores, wall time and the core-minutes of each bench
        (``tools/ci_cost.tcl``), in place; the CI run of 4fcfde2 took 208.2 core-minutes against
        343.4 before, so the budget of 200 is still missed, open (``ci_time``)
+   * - R30
+     - the controller cannot meet its 50 uW: 44 flops clocked every cycle
+     - medium
+     - the keeper's slow state (word, hold-off, slip and escape counters, carry) behind its own
+       clock gate
+     - ``flow`` prints the flops clocked a cycle (23, from 44) and the power (330 uW, from 405)
+       from a mode-1 activity run, in place; over the plan, open (``ctrl_power``)
    * - C1
      - keeper locked high after a drop from 2 mA to 0.1 mA
      - high

@@ -50,7 +50,7 @@ cell alone extracted, its loads from their netlists; 'schematic' every cell from
 | ripple at 1 mA (mV) | ≤ 20 (stretch ≤ 10) | 9.1 | 7.7 | 12.5 (stretch missed) | core extracted |
 | mean VOUT − VREF, 4 loads × 5 mismatch samples (mV) | ±20 | -2.8 to 2.7 | -4.3 to 4.3 | -3.3 to 3.3 | core extracted |
 | VOUT − VREF at 1 mA (mV) | ±20 | 0.39 | -0.67 | -0.02 | core extracted |
-| ground current at 1 mA (µA); the controller beside it | ≤ 50 | 48.0; controller 405 µW (337.5 µA), whole ≈ 385 µA | — | — | core extracted; routed |
+| ground current at 1 mA (µA); the controller beside it | ≤ 50 | 48.0; controller 330 µW (275 µA), whole ≈ 323 µA | — | — | core extracted; routed |
 | undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.1 | 23.2 | 32.8 | core extracted |
 | start-up after reset (µs) | ≤ 10 | 0.92 | 0.79 | 1.01 | core extracted |
 | comparator offset sigma, 30 samples (mV) | ≤ 3 | 2.01 | — | — | layout |
@@ -63,9 +63,9 @@ cell alone extracted, its loads from their netlists; 'schematic' every cell from
 | unknown outputs after reset | 0 | 0 | — | — | RTL |
 | routing violations; setup slack (slow), hold slack (fast), 5 % derate (ns) | 0; ≥ 0; ≥ 0 | 0; 1.13; 0.10 | — | — | routed |
 
-The controller's 405 µW (flow, typical Liberty, activity of a mode-1 gate-level run) is eight times
-the plan's 50 µW, so the macro's whole quiescent current is about 385 µA at tt, 1 mA; the keeper's
-slow state is not clock-gated yet (`signoff/pending`). Not covered by a row: a load release from 2
+The controller's 330 µW (flow in the CI run of 4b4cb28, typical Liberty, activity of a mode-1
+gate-level run, 23 flops clocked a cycle) is 6.6 times the plan's 50 µW, so the macro's whole
+quiescent current is about 323 µA at tt, 1 mA (`signoff/pending`). Not covered by a row: a load release from 2
 to 0.1 mA lifts VOUT 407 mV above VREF for about 2 us at ff_cold, since the register sheds one unit
 a clock (`reg` variant, schematic, once outside CI; design notes). Below about 80 µA no mode-1
 cycle can supply the load, and the model shows modes of about 4 at 20 µA.
@@ -77,7 +77,9 @@ voltage between iterations, and the run stops with "timestep too small" (design 
 none of the 84 regulator runs of that CI run stopped, at ngspice's own truncation tolerance. That
 CI run took 2036 s on 8 cores, 208.2 core-minutes against a budget of 200 (reg 49.7, mean 41.9,
 cmp_offset 43.1 in both configurations, startup 32.7, model_agree 19.5 with its fault, step 10.6,
-the rest 10.7), so the budget is still missed by 8 core-minutes. What is not met or not built yet
+the rest 10.7), so the budget is still missed. The two later CI runs of the same decks (7c21754
+and 4b4cb28, both exit 0, SIGNOFF PASS, no stopped run) took 242.2 and 239.1 core-minutes: a run
+on this machine varies by about 15 %. What is not met or not built yet
 is listed in `signoff/pending`.
 
 ## Using it

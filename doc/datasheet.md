@@ -141,13 +141,15 @@ once outside CI).
 
 The ground current row counts the analog blocks only, as the specification defines it: 48.0 uA
 at tt and 1 mA (`reg`, core extracted). The controller draws no current in those benches, because it
-runs as RTL through `d_cosim`. Its own power comes from the flow: 405 uW at 50 MHz at the typical
+runs as RTL through `d_cosim`. Its own power comes from the flow: 330 uW at 50 MHz at the typical
 Liberty, with the switching activity of a 200-cycle mode-1 gate-level run of the routed netlist
-(flops 157 uW, logic 128 uW, clock tree 121 uW; 44 flops clocked every cycle). That is 337.5 uA
-from 1.2 V, so the macro's whole quiescent current at tt and 1 mA is about 385 uA. The plan
-allows 50 uW for the controller and 60 uA for the whole, so this is the largest open item of the
-macro (`ctrl_power` in `signoff/pending`): the keeper's slow state is not clock-gated yet, and the
-clock tree is built of large buffers.
+(flops 95 uW, logic 130 uW, clock tree 104 uW; 23 flops clocked every cycle, in the CI run of
+4b4cb28). That is 275 uA from 1.2 V, so the macro's whole quiescent current at tt and 1 mA is
+about 323 uA. The plan allows 50 uW for the controller and 60 uA for the whole, so this is the
+largest open item of the macro (`ctrl_power` in `signoff/pending`). The register and the keeper's
+slow state are clock-gated; what remains is clocked every cycle (the falling-edge capture, the
+synchroniser, the slip window's counter) or toggles with UP, and the clock tree is built of large
+buffers.
 
 ## Minimum load
 
@@ -202,7 +204,7 @@ yet is listed in `signoff/pending`; for a user the items below matter most.
 
 | item | best figure | source |
 |---|---|---|
-| controller power | 405 uW at 50 MHz against the plan's 50 uW | routed, mode-1 activity |
+| controller power | 330 uW at 50 MHz against the plan's 50 uW | routed, mode-1 activity |
 | mode 1 below about 80 uA | mode 3.9 to 4.1 at 20 uA (stretch row) | model |
 | VOUT after a 2 → 0.1 mA release | 407 mV above VREF for about 2 us at ff_cold | schematic, once outside CI |
 | start-up overshoot | about 75 mV above VREF at tt (Figure 2) | core extracted |

@@ -197,6 +197,15 @@ runs of its netlist, all on this machine.
   is built of large buffers, and the keeper's arithmetic toggles with UP every cycle. Not mended
   here: the keeper's slow state is to be gated (design review R30); listed in
   `signoff/pending`.
+- **With the keeper's slow state gated the controller still draws 330 uW** (`flow` in the CI run
+  of 4b4cb28, the same activity run). The word, the hold-off, slip and escape counters and the
+  carry (21 flops) sit behind their own `sg13g2_lgcp_1`, open in reset and in a cycle where any of
+  them changes; the bench against the reference model still reads 0 failures over 7,026 cycles.
+  Flops clocked a cycle fell from 44 to 23 and the power from 405 to 330 uW (flops 95, logic 130,
+  clock tree 104 uW), 275 uA from 1.2 V. What is left is the every-cycle part: the falling-edge
+  capture, the synchroniser, the slip window's counter and last decisions, one group of the
+  register, the arithmetic that follows UP, and the tree. Still 6.6 times the plan's 50 uW
+  (`ctrl_power`).
 
 ## Benches
 
@@ -315,7 +324,9 @@ runs of its netlist, all on this machine.
   samples at tt, and none with the bound. In the whole CI run of 4fcfde2 (clean clone, 8 cores)
   none of the 84 regulator runs stopped, and CI took 208.2 core-minutes against 343.4 in the run
   of ecded27: reg 49.7 against 98.1, mean 41.9 against 88.5, startup 32.7 against 57.4, step 10.6
-  against 19.1. The budget of 200 is still missed (`ci_time`).
+  against 19.1. The budget of 200 is still missed (`ci_time`): the next two CI runs of the same
+  decks (7c21754, 4b4cb28) took 242.2 and 239.1 core-minutes, reg alone 49.7 to 62.0, so a run
+  here varies by about 15 %.
 - **`cmp_offset` at a 200 ps step cap with the bound was slower, not faster** (`signoff sim` on
   `ldo_cmp`, 30 extracted samples at tt, after the CI run of 4fcfde2). The 30 offsets moved by
   under 0.002 mV but for one sample whose ramp flipped a clock earlier (0.84 against 0.46 mV, the
