@@ -321,7 +321,7 @@ runs of its netlist, all on this machine.
   runs (three corners, four loads, both cells extracted, tolerance 7 with the bound) held mode 1
   without a slip and without a stop, ripple 9.14 / 7.67 / 12.51 mV at 1 mA, 47 core-minutes in
   all. The `cmp_offset` deck at a 1 ns step cap (no A device, so at tolerance 7) stopped 5 of 12
-  samples at tt, and none with the bound. In the whole CI run of 4fcfde2 (clean clone, 8 cores)
+  samples at tt, and none of 12 with only the latches' outputs bounded (25 or 50 ps). In the whole CI run of 4fcfde2 (clean clone, 8 cores)
   none of the 84 regulator runs stopped, and CI took 208.2 core-minutes against 343.4 in the run
   of ecded27: reg 49.7 against 98.1, mean 41.9 against 88.5, startup 32.7 against 57.4, step 10.6
   against 19.1. The budget of 200 is still missed (`ci_time`): the next two CI runs of the same
