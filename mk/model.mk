@@ -25,7 +25,7 @@ keeper-study: $(MODEL_BIN)
 LCOMAP_DIR := build/lcomap
 
 .PHONY: lcomap
-lcomap: rtl $(MODEL_BIN)
+lcomap: rtl layout $(MODEL_BIN)
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	for corner in tt ss_hot ff_cold; do \
 	    $(SIGNOFF) sim $(CONFIG) model_lco --corner $$corner -j 1 --samples 0 \
