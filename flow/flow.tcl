@@ -104,6 +104,7 @@ if {![regexp {^flops (\d+) cycles (\d+) clock_edges (\d+)} [slurp $power_dir/flo
         -> flops cycles edges] || $cycles == 0} {
   fail "cannot read $power_dir/flops.rpt"
 }
+lassign [latency $power_dir/latency_typ.rpt] latency_typ_min latency_typ_max
 set elapsed_s [expr {([clock milliseconds] - $start) / 1000.0}]
 
 puts "route_violations = [expr {int($violations)}]"
@@ -114,6 +115,7 @@ puts [format "hold_slack_slow_ns = %.3f" $hold_slow]
 puts [format "clock_latency_fast_ns = %.3f" $latency_fast_max]
 puts [format "clock_latency_fast_min_ns = %.3f" $latency_fast_min]
 puts [format "clock_latency_slow_ns = %.3f" $latency_slow_max]
+puts [format "clock_latency_typ_ns = %.3f" $latency_typ_max]
 puts [format "area_um2 = %.1f" $area]
 puts "cells = [expr {int($cells)}]"
 puts "flops = $flops"

@@ -32,7 +32,9 @@ set static_inputs [get_ports {rst_n keep init[*] fine_init[*]}]
 set_input_delay -clock clk -min 0.0 $static_inputs
 set_input_delay -clock clk -max [expr {$clk_period / 4}] $static_inputs
 # No hold or removal check on them: INIT and FINE_INIT are read only while the reset loads them,
-# KEEP changes with the mode alone, and RST_N is released through a two-flop synchroniser.
+# KEEP changes with the mode alone, and RST_N is released through a two-flop synchroniser. The
+# register and the keeper's word, which RST_N clears directly, load INIT and FINE_INIT on both of
+# the synchroniser's edges, so an edge that misses their recovery is followed by one that loads.
 set_false_path -hold -from $static_inputs
 
 # THERM, QUARTER, FINE settle within 3 ns of CLK rising, before the earliest second evaluation

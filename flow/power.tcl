@@ -51,6 +51,8 @@ link_design ldo_ctrl
 read_sdc $results/6_final.sdc
 read_spef $out/ldo_ctrl.spef
 set_propagated_clock [all_clocks]
+# the routed clock latency at the typical corner, for the controller's clock bridge in ngspice
+report_clock_latency > $out/latency_typ.rpt
 write_sdf -include_typ -no_timestamp -no_version $out/ldo_ctrl.sdf
 # Icarus wants a typical value in the header's triples too
 spit $out/ldo_ctrl.sdf [regsub -all {\((VOLTAGE|TEMPERATURE) ([-0-9.]+)::([-0-9.]+)\)} \

@@ -10,6 +10,8 @@
 // ESC_OUT cycles in a row have none. Outside the escape a word asked above WORD_MAX carries 16
 // sixteenths into the register on the next cycle decided DOWN, where the register then holds
 // instead of stepping down. At 0 the word stops: a borrow there slowed the acquisition from 0.
+// RST_N low clears the register and the word, so every unit and keeper cell is off with or without
+// a clock; INIT and FINE_INIT load on the two rising edges after its release.
 module ldo_ctrl #(
     parameter int HOLD      = 4,   // cycles after reset release before the keeper acts
     parameter int WIN       = 16,  // slip window, cycles
@@ -85,9 +87,12 @@ module ldo_ctrl #(
     logic [7:0] bits;
     ldo_clkgate u_gate (.clk(clk), .en(~rst_i_n | (grp_en[g] & ~skip)), .gclk(grp_clk[g]));
 
+    // RST_N clears the units with no clock. Its release is not synchronised here: the first edge
+    // after it may miss its recovery time, and the second loads INIT again, since rst_i_n holds.
     // ?: rather than if, so that an unknown reset gives an unknown result in a four-state simulator
-    always_ff @(posedge grp_clk[g])
-      bits <= !rst_i_n ? init_th[8*g +: 8] : nxt[8*g +: 8];
+    always_ff @(posedge grp_clk[g] or negedge rst_n)
+      if (!rst_n) bits <= 8'd0;
+      else        bits <= !rst_i_n ? init_th[8*g +: 8] : nxt[8*g +: 8];
     assign therm[8*g +: 8] = bits;
   end
 
@@ -162,9 +167,14 @@ module ldo_ctrl #(
   logic slow_clk;
   ldo_clkgate u_slow_gate (.clk(clk), .en(~rst_i_n | (slow_n != slow)), .gclk(slow_clk));
 
+  // the word, and with it every keeper cell, cleared by RST_N as the register is
+  always_ff @(posedge slow_clk or negedge rst_n)
+    if (!rst_n)        word <= 5'd0;
+    else if (!rst_i_n) word <= fine_init_c;
+    else               word <= word_n;
+
   always_ff @(posedge slow_clk)
     if (!rst_i_n) begin
-      word   <= fine_init_c;
       hold   <= 5'(HOLD);
       nslip  <= 2'd0;
       escape <= 1'b0;
@@ -173,7 +183,6 @@ module ldo_ctrl #(
       clean  <= 4'd0;
       carry_p <= 1'b0;
     end else begin
-      word   <= word_n;
       hold   <= hold_n;
       nslip  <= nslip_w;
       escape <= escape_n;

@@ -16,7 +16,8 @@ class LdoCtrlRef:
 
     One call of `cycle` is one clock period: the rising edge with the previous period's RST_N,
     KEEP, INIT and FINE_INIT (at power-up, those given here), then the new period's values of
-    those (RST_N = 0 asserts the reset at once), then UP and UP2, then the falling edge.
+    those (RST_N = 0 asserts the reset and clears the register and the word at once), then UP and
+    UP2, then the falling edge.
     """
 
     def __init__(self, rst_n=0, keep=0, init=0, fine_init=0):
@@ -67,6 +68,8 @@ class LdoCtrlRef:
         self.levels = (rst_n, keep, init, fine_init)
         if not rst_n:
             self.sync = [0, 0]
+            self.count = 0
+            self.word = 0
         if self.in_reset():
             self._clear_falling()
         self.ev2_mid = self.ev2
@@ -77,8 +80,9 @@ class LdoCtrlRef:
     def _rising(self):
         rst_n, keep, init, fine_init = self.levels
         if self.in_reset():
-            self.count = min(init, UNITS)
-            self.word = min(fine_init, WORD_MAX)
+            # RST_N still low holds the register and the word clear
+            self.count = min(init, UNITS) if rst_n else 0
+            self.word = min(fine_init, WORD_MAX) if rst_n else 0
             self.hold = HOLD
             self._clear_keeper()
             self.word_changes = []

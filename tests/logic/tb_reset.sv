@@ -1,4 +1,5 @@
-// Reset test of ldo_ctrl in Icarus: every output bit known after reset, `unknown_outputs = N`
+// Reset test of ldo_ctrl in Icarus: with RST_N low, clock held or not, every output known and every
+// unit and keeper cell off; after the release, every output known (`unknown_outputs = N`)
 `timescale 1ns / 1ps
 module tb_reset;
   logic        clk, rst_n, up, up2, keep;
@@ -16,10 +17,18 @@ module tb_reset;
   logic        checking = 1'b0;
   integer      seed = 11;
   integer      samples = 0;
+  integer      reset_samples = 0;
+  integer      on_in_reset = 0;
 
   task automatic sample;
     logic [71:0] v;
     v = {therm, quarter, fine, ev2};
+    if (rst_n === 1'b0) begin
+      reset_samples = reset_samples + 1;
+      for (int i = 0; i < 72; i++)
+        if (v[i] === 1'bx || v[i] === 1'bz) ever_unknown[i] = 1'b1;
+      if ((|{therm, quarter, fine}) !== 1'b0) on_in_reset = on_in_reset + 1;
+    end
     if (checking) begin
       samples = samples + 1;
       for (int i = 0; i < 72; i++)
@@ -69,30 +78,49 @@ module tb_reset;
     checking = 1'b0;
   endtask
 
+  // RST_N low with the clock held still
+  task automatic still(input int ns);
+    repeat (ns / 10) begin
+      #9; sample(); #1;
+    end
+  endtask
+
   initial begin
-    // reset with every other input unknown, the clock too
-    rst_n = 1'b0;
-    clk = 1'bx; up = 1'bx; up2 = 1'bx; keep = 1'bx; init = 7'bx; fine_init = 5'bx;
-    #50;
+    // power-up: the clock held low, RST_N asserted, every other input unknown
+    clk = 1'b0; up = 1'bx; up2 = 1'bx; keep = 1'bx; init = 7'bx; fine_init = 5'bx;
+    rst_n = 1'bx;
+    #1 rst_n = 1'b0;
+    still(50);
+
+    // the clock unknown, then low
+    clk = 1'bx;
+    still(50);
 
     // the clock runs, the other inputs still unknown
     clk = 1'b0; #10;
     repeat (4) period();
     release_and_run();
 
-    // reset in the middle of activity, every other input unknown and the clock stopped at X
+    // reset in the middle of activity with the clock stopped high, then at X, every other input
+    // unknown
     clk = 1'b1; #2;
     rst_n = 1'b0;
-    clk = 1'bx; up = 1'bx; up2 = 1'bx; keep = 1'bx; init = 7'bx; fine_init = 5'bx;
-    #50;
+    up = 1'bx; up2 = 1'bx; keep = 1'bx; init = 7'bx; fine_init = 5'bx;
+    still(50);
+    clk = 1'bx;
+    still(50);
     clk = 1'b0; #10;
     repeat (4) period();
     release_and_run();
 
     $display("samples = %0d", samples);
+    $display("reset_samples = %0d", reset_samples);
+    $display("units_on_in_reset = %0d", on_in_reset);
     $display("unknown_outputs = %0d", $countones(ever_unknown));
-    if (samples == 0 || ever_unknown != '0)
-      $fatal(1, "outputs unknown after reset: %b", ever_unknown);
+    if (samples == 0 || reset_samples == 0 || ever_unknown != '0)
+      $fatal(1, "outputs unknown in or after reset: %b", ever_unknown);
+    if (on_in_reset != 0)
+      $fatal(1, "a unit or keeper cell on in reset in %0d samples", on_in_reset);
     $finish;
   end
 endmodule
