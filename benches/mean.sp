@@ -1,9 +1,11 @@
 cicldoripple mean bench: mean VOUT of the whole regulator at one steady load (param iload)
 * VIN = {vdd}; VREF 0.9 V and the 50 MHz clock through 50 ohm, 100 ps clock edges; load iload.
-* RST_N is low for 50 ns, in which the controller loads INIT and FINE_INIT, then high. VOUT starts
-* at VREF. The preset comes from the run's own operating point: probe cells on the macro's VBP give
-* the unit, the feed-forward branch, a quarter and a sixteenth, then INIT (units) and FINE_INIT (the
-* keeper's word) are chosen so that a mode-1 cycle supplies the load, with the word inside its range.
+* RST_N is low for 50 ns, which holds every unit, keeper cell and the branch off; the controller
+* loads INIT and FINE_INIT on the two rising edges after the release (60 and 80 ns). VOUT starts at
+* VREF, and the load starts with INIT at 60 ns. The preset comes from the run's own operating
+* point: probe cells on the macro's VBP give the unit, the feed-forward branch, a quarter and a
+* sixteenth, then INIT (units) and FINE_INIT (the keeper's word) are chosen so that a mode-1 cycle
+* supplies the load, with the word inside its range.
 * The reg bench's regulator and stimulus with a short settle and window, for the mismatch runs,
 * where only the mean is judged: 16 cycles to settle, 16 measured (the loop model puts such a
 * mean within 1.9 mV of one over 64 cycles after 150, at the three corners and four loads with
@@ -37,7 +39,7 @@ VF3 fi3 0 {vdd*(floor(ficode/8)-2*floor(ficode/16))}
 VF2 fi2 0 {vdd*(floor(ficode/4)-2*floor(ficode/8))}
 VF1 fi1 0 {vdd*(floor(ficode/2)-2*floor(ficode/4))}
 VF0 fi0 0 {vdd*(ficode-2*floor(ficode/2))}
-ILOAD vout 0 {iload}
+ILOAD vout 0 PWL(0 0 {trel+10n} 0 {trel+10.1n} {iload})
 XDUT vin 0 vout vref clk rstn i6 i5 i4 i3 i2 i1 i0 keep fi4 fi3 fi2 fi1 fi0 cicldoripple
 
 * step bound across the comparator's latch flips (benches/latch_step.va, design notes)

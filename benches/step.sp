@@ -1,9 +1,11 @@
 cicldoripple step bench: load step 1.0 to 1.2 mA with 20 ns edges
 * VIN = {vdd}; VREF 0.9 V and the 50 MHz clock through 50 ohm, 100 ps clock edges; load as below.
-* RST_N is low for 50 ns, in which the controller loads INIT and FINE_INIT, then high. VOUT starts
-* at VREF. The preset comes from the run's own operating point: probe cells on the macro's VBP give
-* the unit, the feed-forward branch, a quarter and a sixteenth, then INIT (units) and FINE_INIT (the
-* keeper's word) are chosen so that a mode-1 cycle supplies the load, with the word inside its range.
+* RST_N is low for 50 ns, which holds every unit, keeper cell and the branch off; the controller
+* loads INIT and FINE_INIT on the two rising edges after the release (60 and 80 ns). VOUT starts at
+* VREF, and the load starts with INIT at 60 ns. The preset comes from the run's own operating
+* point: probe cells on the macro's VBP give the unit, the feed-forward branch, a quarter and a
+* sixteenth, then INIT (units) and FINE_INIT (the keeper's word) are chosen so that a mode-1 cycle
+* supplies the load, with the word inside its range.
 * The load is 1.0 mA until tstep (130 cycles after the release), then rises to 1.2 mA in 20 ns.
 * undershoot_mv: mean VOUT over the 32 cycles before the step minus the lowest VOUT in the 1 us
 * after it; the keeper's word is printed before and after.
@@ -38,7 +40,7 @@ VF3 fi3 0 {vdd*(floor(ficode/8)-2*floor(ficode/16))}
 VF2 fi2 0 {vdd*(floor(ficode/4)-2*floor(ficode/8))}
 VF1 fi1 0 {vdd*(floor(ficode/2)-2*floor(ficode/4))}
 VF0 fi0 0 {vdd*(ficode-2*floor(ficode/2))}
-ILOAD vout 0 PWL(0 {ilo} {tstep} {ilo} {tstep+20n} {ihi})
+ILOAD vout 0 PWL(0 0 {trel+10n} 0 {trel+10.1n} {ilo} {tstep} {ilo} {tstep+20n} {ihi})
 XDUT vin 0 vout vref clk rstn i6 i5 i4 i3 i2 i1 i0 keep fi4 fi3 fi2 fi1 fi0 cicldoripple
 
 * step bound across the comparator's latch flips (benches/latch_step.va, design notes)

@@ -8,15 +8,21 @@
 + T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47
 + T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63
 + Q0 Q1 Q2 Q3 Q4 F0 F1 EV2
-+ params: tclk=50p
 
-* inputs at VIN/2; tclk is the clock bridge's delay, for a routed clock latency
+* the flops' timing at the Liberty corner of the run's VIN (fast 1.32 V, typical 1.20 V, slow
+* 1.08 V), since a deck cannot see the corner's process:
+*   tco   dfrbp_1 CLK to Q rising at 23 fF and the fastest input slew: 165, 249, 385 ps
+*   tlat  routed clock latency, CLK to the latest flop (flow bench on 4a66c79: 320, 500, 780 ps)
+.param tco = {vdd > 1.26 ? 170p : (vdd < 1.14 ? 390p : 250p)}
+.param tlat = {vdd > 1.26 ? 320p : (vdd < 1.14 ? 780p : 500p)}
+
+* inputs at VIN/2; the clock bridge carries the clock latency
 aclk [%vd(CLK VSS)] [dclk] ctrl_in_clk
 ain [%vd(RST_N VSS) %vd(UP VSS) %vd(UP2 VSS) %vd(KEEP VSS) %vd(INIT6 VSS) %vd(INIT5 VSS)
 + %vd(INIT4 VSS) %vd(INIT3 VSS) %vd(INIT2 VSS) %vd(INIT1 VSS) %vd(INIT0 VSS) %vd(FI4 VSS)
 + %vd(FI3 VSS) %vd(FI2 VSS) %vd(FI1 VSS) %vd(FI0 VSS)]
 + [drst dup dup2 dkeep di6 di5 di4 di3 di2 di1 di0 dfi4 dfi3 dfi2 dfi1 dfi0] ctrl_in
-.model ctrl_in_clk adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={tclk} fall_delay={tclk}
+.model ctrl_in_clk adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={tlat} fall_delay={tlat}
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
 * din[16:0] in; dout_a, dout_b, dout_c out, each MSB first
@@ -26,7 +32,8 @@ adut [dclk drst dup dup2 dkeep di6 di5 di4 di3 di2 di1 di0 dfi4 dfi3 dfi2 dfi1 d
 + dt31 dt30 dt29 dt28 dt27 dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16
 + dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0
 + dq4 dq3 dq2 dq1 dq0 df1 df0 dev2] ctrl_logic
-.model ctrl_logic d_cosim simulation="$ROOT/build/rtl/ldo_ctrl_cosim.so" delay=100p
+* every output switches tco after the clock reaches it
+.model ctrl_logic d_cosim simulation="$ROOT/build/rtl/ldo_ctrl_cosim.so" delay={tco}
 
 * outputs 0 to VIN with 100 ps edges (the XSPICE default is 1 ns)
 aout [dt63 dt62 dt61 dt60 dt59 dt58 dt57 dt56 dt55 dt54 dt53 dt52 dt51 dt50 dt49 dt48
