@@ -22,9 +22,8 @@ and its figures are in the design notes, **open** means it is listed in ``signof
      - UP captured on CLK falling, shifted on the next CLK rising
      - logic bench runs an early and a late UP copy (``r1_early_late_diff = 0``), in place;
        ``flow_hold`` with ``up`` constrained to the comparator's delay (0.5 to 2.5 ns from CLK),
-       in place; ``reg`` at ff_cold, 1 mA with the routed fast-corner clock latency (310 ps) on
-       the clock bridge: mode 1, no slip, ripple 11.95 mV against 12.70 mV at the default 50 ps,
-       recorded
+       in place; every regulator bench carries the routed clock latency of its corner on the
+       clock bridge (R25), in place
    * - R2
      - register and branch switch 0.7 ns apart; the glitch lifts ripple
      - medium
@@ -143,6 +142,31 @@ and its figures are in the design notes, **open** means it is listed in ``signof
        loads' schematics
      - ``signoff run`` on ``ldo_ffwd`` (``beta`` 2.0 on ``layout`` at the three corners,
        SIGNOFF PASS) and on ``ldo_cmp``, in place
+   * - R24
+     - the register and the keeper's word load their reset values only on a clock edge, so with
+       VIN up before CLK up to 64 units can start on
+     - high
+     - RST_N clears the register and the word asynchronously; INIT and FINE_INIT load on the two
+       rising edges after the release
+     - ``logic_reset`` holds the clock still (low, unknown, stopped high) through two resets and
+       fails on an unknown output or a unit or keeper cell on in reset (0 of 44 samples on; the
+       controller before the change read 71 unknown outputs), in place; ``ctrl_smoke`` reads 0
+       units at 40 ns in reset, recorded
+   * - R25
+     - the bridges switched 100 ps after the clock at every corner
+     - medium
+     - the bridges carry each corner's ``dfrbp_1`` clock-to-output delay at 23 fF (170, 250,
+       390 ps) and the routed clock latency (320, 500, 780 ps), keyed on the run's VIN; the whole
+       quiescent current is stated beside ``ignd_ua``
+     - ``ctrl_smoke`` reads 540, 800 and 1220 ps from CLK to a unit's enable at ff_cold, tt and
+       ss_hot, recorded; ``reg`` and ``step`` at every corner, in place
+   * - R26
+     - RST_N left the feed-forward branch on: a latch that powers up with UP = 1 holds two units
+       on with no clock
+     - high
+     - each branch's driver is a NAND of UP and RST_N, with UP's gate load unchanged
+     - ``reset_branch`` (project row ``branch_in_reset``, at most 1 uA) at every corner with no
+       load and 0.1 mA, in place; ``startup`` prints VOUT at the release, in place
    * - R27
      - the integrator stops where a latch flips: a Newton attempt whose step spans a
        regeneration diverges, since PSP through OSDI limits no voltage between iterations
