@@ -16,7 +16,7 @@ Rref vrefs vref 50
 XCref vref vss cap_cmim w=30u l=30u m=30
 Xbias vin vss vref vbp ldo_bias
 Vena ena 0 {vdd}
-Xff vin vss vbp ena d ldo_ffwd
+Xff vin vss vbp ena d vin ldo_ffwd
 X1 vin vss vbp ena d ldo_unit
 X2 vin vss vbp ena d ldo_unit
 X3 vin vss vbp ena d ldo_unit

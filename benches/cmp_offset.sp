@@ -71,7 +71,7 @@ XCMP vin_cmp 0 ckc sel vref vfb up upb up2 ldo_cmp
 
 * UP load, the real next stage: the feed-forward branch (its VBP held at 0.4 V, its VOUT on
 * 0.9 V), the controller's input (5 fF) and the top level's wire estimate for up (10 fF)
-XFF vin 0 vbp up vffo ldo_ffwd
+XFF vin 0 vbp up vffo vin ldo_ffwd
 VBP vbp 0 0.4
 VFFO vffo 0 0.9
 CUP up 0 15f

@@ -27,7 +27,7 @@ Vena ena 0 {vdd}
 Venb enb 0 0
 Vups ups 0 pulse({vdd} 0 200n 100p 100p 19.9n 40n)
 Rup ups up 50
-Xff vin vss vbp up vff ldo_ffwd
+Xff vin vss vbp up vff vin ldo_ffwd
 X1 vin vss vbp ena vu ldo_unit
 X2 vin vss vbp ena varr ldo_unit
 X3 vin vss vbp ena varr ldo_unit

@@ -86,7 +86,7 @@ X61 vin vss vbp enb vout ldo_unit
 X62 vin vss vbp enb vout ldo_unit
 X63 vin vss vbp enb vout ldo_unit
 X64 vin vss vbp enb vout ldo_unit
-Xff vin vss vbp up vout ldo_ffwd
+Xff vin vss vbp up vout vin ldo_ffwd
 Vout vout 0 0.9
 *
 * Start-up from rest, on a second copy: VIN and VREF rise from 0 V in 100 ns at t = 0; 32 units
@@ -160,7 +160,7 @@ XS61 vins vss vbps vss vouts ldo_unit
 XS62 vins vss vbps vss vouts ldo_unit
 XS63 vins vss vbps vss vouts ldo_unit
 XS64 vins vss vbps vss vouts ldo_unit
-Xffs vins vss vbps vins vouts ldo_ffwd
+Xffs vins vss vbps vins vouts vins ldo_ffwd
 Vouts1 vouts1 0 0.9
 Vouts vouts 0 0.9
 .control

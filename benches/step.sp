@@ -54,7 +54,7 @@ pre_osdi $ROOT/build/bench/latch_step.osdi
 EVBP vbpc 0 xdut.vbp 0 1
 VINP vinp 0 {vdd}
 XPU vinp 0 vbpc vinp pu ldo_unit
-XPF vinp 0 vbpc vinp pf ldo_ffwd
+XPF vinp 0 vbpc vinp pf vinp ldo_ffwd
 XPQ vinp 0 vbpc vinp pq ldo_frac
 XPS vinp 0 vbpc vinp ps ldo_fine
 .endif

@@ -79,6 +79,10 @@ set yu 12.0
 set dx 0.8
 set yp 6.0
 set yn 3.0
+# reset devices: a second pull-up above the first, three pull-down fingers on the pull-down's
+# diffusion; RST_N's metal1 rail above the pull-ups
+set yp2 7.2
+set yrst 8.0
 # rails on metal3 across the row, VBPA below the pull-downs
 set yvout 13.05
 set yvin 10.95
@@ -105,6 +109,11 @@ set pullup [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.3 l 0.13 nf 1 m 1 g
     viasrc 0 viadrn 0 viagate 0]
 set pulldown [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 1 m 1 guard 0 \
     viasrc 0 viadrn 0 viagate 0]
+# gate contacts on top only: these cells' origin sits 0.095 um above their diffusion's centre
+set reset_pullup [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.3 l 0.13 nf 1 m 1 guard 0 \
+    topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+set reset_pulldown [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 3 m 1 guard 0 \
+    topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
 set res [magic::gencell_makecell sg13g2::rppd w 1 l 7.5 m 1 nx 1 bar 0]
 set cap [magic::gencell_makecell sg13g2::cap_cmim w 30 l 30 nx 1 ny 1]
 
@@ -144,15 +153,20 @@ foreach x $xbranch {
     # unused top gate contact: enough metal2 for its minimum area
     rect m2 [expr {$x - 0.13}] [expr {$yu + 2.575}] [expr {$x + 0.13}] [expr {$yu + 3.15}]
 
-    # inverter
+    # inverter, and its reset devices: the fingers' first drain is the pull-down's source
     place $pullup $xd $yp
     place $pulldown $xd $yn
+    place $reset_pullup $xd [expr {$yp2 + 0.095}]
+    place $reset_pulldown [expr {$xd + 1.02}] [expr {$yn + 0.095}]
 
-    # gate node: pull-up drain, pull-down drain, unit gate
-    rect m1 [expr {$xd - 0.55}] [expr {$yp - 0.08}] [expr {$xd - 0.125}] [expr {$yp + 0.08}]
-    rect m1 [expr {$x - 0.05}] [expr {$yp - 0.15}] [expr {$x + 0.3}] [expr {$yp + 0.15}]
-    rect via1 [expr {$x + 0.025}] [expr {$yp - 0.1}] [expr {$x + 0.225}] [expr {$yp + 0.1}]
+    # gate node: both pull-up drains, pull-down drain, unit gate
+    foreach y [list $yp $yp2] {
+        rect m1 [expr {$xd - 0.55}] [expr {$y - 0.08}] [expr {$xd - 0.125}] [expr {$y + 0.08}]
+        rect m1 [expr {$x - 0.05}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+        rect via1 [expr {$x + 0.025}] [expr {$y - 0.1}] [expr {$x + 0.225}] [expr {$y + 0.1}]
+    }
     rect m2 [expr {$x - 0.13}] [expr {$yp - 0.1}] [expr {$x + 0.645}] [expr {$yp + 0.1}]
+    rect m2 [expr {$x - 0.13}] [expr {$yp2 - 0.1}] [expr {$x + 0.3}] [expr {$yp2 + 0.1}]
     rect m2 [expr {$x - 0.13}] [expr {$yp - 0.1}] [expr {$x + 0.13}] [expr {$yu - 2.6}]
     rect via1 [expr {$xd - 0.355}] [expr {$yn - 0.6}] [expr {$xd - 0.155}] [expr {$yn + 0.6}]
     rect m2 [expr {$xd - 0.355}] [expr {$yn - 0.65}] [expr {$xd - 0.155}] [expr {$yp + 0.1}]
@@ -162,24 +176,43 @@ foreach x $xbranch {
     rect m1 [expr {$xd - 0.13}] [expr {$yp + 0.29}] [expr {$xd + 0.13}] [expr {$yp + 0.7}]
     rect m1 [expr {$xd - 0.13}] [expr {$yn - 1.7}] [expr {$xd + 0.13}] [expr {$yn - 1.14}]
 
-    # pull-up source to VIN
-    rect m1 [expr {$xd + 0.125}] [expr {$yp - 0.08}] [expr {$xd + 0.5}] [expr {$yp + 0.08}]
-    rect m1 [expr {$xd + 0.45}] [expr {$yp - 0.15}] [expr {$xd + 0.85}] [expr {$yp + 0.15}]
-    rect via1 [expr {$xd + 0.55}] [expr {$yp - 0.1}] [expr {$xd + 0.75}] [expr {$yp + 0.1}]
+    # pull-up sources to VIN
+    foreach y [list $yp $yp2] {
+        rect m1 [expr {$xd + 0.125}] [expr {$y - 0.08}] [expr {$xd + 0.5}] [expr {$y + 0.08}]
+        rect m1 [expr {$xd + 0.45}] [expr {$y - 0.15}] [expr {$xd + 0.85}] [expr {$y + 0.15}]
+        rect via1 [expr {$xd + 0.55}] [expr {$y - 0.1}] [expr {$xd + 0.75}] [expr {$y + 0.1}]
+    }
     rect m2 [expr {$xd + 0.55}] [expr {$yp - 0.15}] [expr {$xd + 0.75}] [expr {$yvin + 0.3}]
     rect via2 [expr {$xd + 0.55}] [expr {$yvin - 0.25}] [expr {$xd + 0.75}] [expr {$yvin + 0.25}]
 
-    # pull-down source to VBPA
-    rect via1 [expr {$xd + 0.155}] [expr {$yn - 0.6}] [expr {$xd + 0.355}] [expr {$yn + 0.6}]
-    rect m2 [expr {$xd + 0.155}] [expr {$yvbpa - 0.3}] [expr {$xd + 0.355}] [expr {$yn + 0.65}]
-    rect via2 [expr {$xd + 0.155}] [expr {$yvbpa - 0.25}] [expr {$xd + 0.355}] [expr {$yvbpa + 0.25}]
+    # the fingers' two drains joined on metal2 above their sources
+    foreach xs {0.255 1.275} {
+        rect via1 [expr {$xd + $xs - 0.1}] [expr {$yn + 0.3}] [expr {$xd + $xs + 0.1}] [expr {$yn + 0.7}]
+    }
+    rect m2 [expr {$xd + 0.155}] [expr {$yn + 0.25}] [expr {$xd + 1.375}] [expr {$yn + 0.75}]
+
+    # the fingers' sources to VBPA
+    foreach xs {0.765 1.785} {
+        rect via1 [expr {$xd + $xs - 0.1}] [expr {$yn - 0.7}] [expr {$xd + $xs + 0.1}] [expr {$yn - 0.1}]
+        rect m2 [expr {$xd + $xs - 0.1}] [expr {$yvbpa - 0.3}] [expr {$xd + $xs + 0.1}] [expr {$yn - 0.05}]
+        rect via2 [expr {$xd + $xs - 0.1}] [expr {$yvbpa - 0.25}] [expr {$xd + $xs + 0.1}] [expr {$yvbpa + 0.25}]
+    }
+
+    # RST_N: the fingers' gate contacts joined on metal1, a metal2 strap up to the rail, and the
+    # reset pull-up's gate contact up to the rail
+    rect m1 [expr {$xd + 0.38}] [expr {$yn + 1.14}] [expr {$xd + 1.66}] [expr {$yn + 1.45}]
+    rect via1 [expr {$xd + 1.3}] [expr {$yn + 1.2}] [expr {$xd + 1.5}] [expr {$yn + 1.4}]
+    rect m2 [expr {$xd + 1.3}] [expr {$yn + 1.15}] [expr {$xd + 1.5}] [expr {$yrst + 0.15}]
+    rect via1 [expr {$xd + 1.3}] [expr {$yrst - 0.1}] [expr {$xd + 1.5}] [expr {$yrst + 0.1}]
+    rect m1 [expr {$xd - 0.13}] [expr {$yp2 + 0.29}] [expr {$xd + 0.13}] $yrst
 }
 
 # ---- rails ----
 rect m3 -2.5 [expr {$yvin - 0.25}] 12.6 [expr {$yvin + 0.25}]
 rect m3 2.0 [expr {$yvout - 0.25}] 14.5 [expr {$yvout + 0.25}]
 rect m1 1.0 4.7 [expr {[lindex $xbranch 1] + $dx + 0.13}] 5.0
-rect m3 6.9 [expr {$yvbpa - 0.25}] 22.5 [expr {$yvbpa + 0.25}]
+rect m1 1.0 [expr {$yrst - 0.15}] [expr {[lindex $xbranch 1] + $dx + 1.55}] [expr {$yrst + 0.15}]
+rect m3 7.2 [expr {$yvbpa - 0.25}] 22.5 [expr {$yvbpa + 0.25}]
 
 # substrate tap (VSS) under the pull-downs
 rect psd 1.0 -0.6 16.9 -0.2
@@ -221,6 +254,7 @@ label_port VSS 2 m1 1.05 -0.55 2.05 -0.25
 label_port VBP 3 m2 [expr {$xr - 0.43}] [expr {$yr + 3.805}] [expr {$xr + 0.43}] [expr {$yr + 4.175}]
 label_port UP 4 m1 1.0 4.7 2.0 5.0
 label_port VOUT 5 m3 13.5 [expr {$yvout - 0.25}] 14.5 [expr {$yvout + 0.25}]
+label_port RST_N 6 m1 1.0 [expr {$yrst - 0.15}] 2.0 [expr {$yrst + 0.15}]
 
 gds write $gds
 quit -noprompt

@@ -123,7 +123,7 @@ Vena ena 0 {vdd}
 Venb enb 0 0
 Vups ups 0 pulse({vdd} 0 200n 100p 100p 19.9n 40n)
 Rup ups up 50
-Xff vin 0 vbp up vff ldo_ffwd
+Xff vin 0 vbp up vff vin ldo_ffwd
 X1 vin 0 vbp ena vu ldo_unit
 @UNITS@
 Vff vff 0 0.9
@@ -213,7 +213,7 @@ RRB rbs vrb 50
 XCRB vrb 0 cap_cmim w=30u l=30u m=30
 XBIAS vin 0 vrb vbp ldo_bias
 * the branch on UP; units on t30-t33 on one source; the top level's wire loads
-XFF vin 0 vbp up vff ldo_ffwd
+XFF vin 0 vbp up vff vin ldo_ffwd
 VFF vff 0 0.9
 XU30 vin 0 vbp t30 vur ldo_unit
 XU31 vin 0 vbp t31 vur ldo_unit

@@ -18,7 +18,7 @@ XCMP VIN VSS ckc sel VREF VOUT up upb up2 ldo_cmp
 XCTRL VIN VSS ck RST_N up up2 KEEP INIT6 INIT5 INIT4 INIT3 INIT2 INIT1 INIT0 FI4 FI3 FI2 FI1 FI0
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 + q0 q1 q2 q3 q4 f0 f1 ev2 ldo_ctrl
-XFF VIN VSS vbp up VOUT ldo_ffwd
+XFF VIN VSS vbp up VOUT RST_N ldo_ffwd
 * the keeper's cells: five quarters, 1/16 and 1/8 (two sixteenths)
 XFR0 VIN VSS vbp q0 VOUT ldo_frac
 XFR1 VIN VSS vbp q1 VOUT ldo_frac
