@@ -18,9 +18,15 @@ export HOLD_SLACK_MARGIN  = 0.1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.65
 
-# clock tree: the Liberty's fanout limit of 8 binds the tree's leaves too
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# clock tree of the smallest buffers, with no delay buffers or dummy loads to balance the clock
+# gates against the flops. The Liberty's fanout limit of 8 binds the leaves, so the slow state's
+# 21 flops get a tree of their own, and each register group's 8 flops hang on their gate.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+  -distance_between_buffers 100 -buf_list {sg13g2_buf_1 sg13g2_buf_2} -no_insertion_delay \
+  -dont_use_dummy_load -clk_nets {clk slow_clk}
+
+# synthesis for area: fewer cells toggle, and the 20 ns period leaves the slack
+export ABC_AREA = 1
 
 # the platform's tracks miss the cells' grid (0.48 um sites, 0.42 um row pitch / 9)
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl

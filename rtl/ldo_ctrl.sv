@@ -35,7 +35,10 @@ module ldo_ctrl #(
 
   // ---- reset synchroniser: asynchronous assert, release on the second rising edge ----
   logic [1:0] rst_sync;
-  always_ff @(posedge clk or negedge rst_n)
+  // its own clock gate, open from the reset until the release
+  logic sync_clk;
+  ldo_clkgate u_sync_gate (.clk(clk), .en(~rst_sync[1]), .gclk(sync_clk));
+  always_ff @(posedge sync_clk or negedge rst_n)
     if (!rst_n) rst_sync <= 2'b00;
     else        rst_sync <= {rst_sync[0], 1'b1};
   /* verilator lint_off SYNCASYNCNET */
@@ -43,22 +46,27 @@ module ldo_ctrl #(
   /* verilator lint_on SYNCASYNCNET */
 
   // ---- decisions captured on the falling edge, while the comparator's latches hold them ----
-  logic up_q, up2_q, ev_q;  // ev_q: this cycle had a second evaluation
-  logic [2:0] phase;
+  logic up_q;
+  logic warn;                // a second evaluation in this cycle agreed with its first decision
+  logic rep, rep_p;          // this decision repeats the last, and the last repeated the one before
+  localparam int PHASE_BITS = $clog2(EV_PERIOD);
+  logic [PHASE_BITS-1:0] phase;
   always_ff @(negedge clk or negedge rst_i_n)
     if (!rst_i_n) begin
       up_q  <= 1'b0;
-      up2_q <= 1'b0;
-      ev_q  <= 1'b0;
+      warn  <= 1'b0;
       ev2   <= 1'b0;
-      phase <= 3'd0;
+      rep   <= 1'b0;
+      rep_p <= 1'b0;
+      phase <= '0;
     end else begin
       up_q  <= up;
-      up2_q <= up2;
-      ev_q  <= ev2;
+      warn  <= ev2 & (up2 == up);
+      rep   <= (up == up_q);
+      rep_p <= rep;
       // two neighbouring cycles of EV_PERIOD, so that both half-cycles of mode 1 are seen
-      ev2   <= keep & (phase < 3'd2);
-      phase <= (phase == 3'(EV_PERIOD - 1)) ? 3'd0 : phase + 3'd1;
+      ev2   <= keep & (phase < PHASE_BITS'(2));
+      phase <= (phase == PHASE_BITS'(EV_PERIOD - 1)) ? '0 : phase + PHASE_BITS'(1);
     end
 
   // ---- thermometer register, clock-gated in 8-bit groups ----
@@ -67,14 +75,23 @@ module ldo_ctrl #(
     for (int k = 0; k < 64; k++) init_th[k] = (init > 7'(k));
 
   wire [65:0] ext = {1'b0, therm, 1'b1};  // ext[k+1] = therm[k]
-  wire [63:0] nxt = up_q ? {therm[62:0], 1'b1} : {1'b0, therm[63:1]};
+
+  // UP reaches only the groups at the thermometer's edge, the only ones that can be clocked, so
+  // that its toggle each cycle stays out of the rest of the register's next state
+  (* keep *) logic [7:0] up_g;
+  always_comb
+    for (int g = 0; g < 8; g++) up_g[g] = up_q & ext[8*g] & ~ext[8*g + 9];
+
+  logic [63:0] nxt;
+  always_comb
+    for (int k = 0; k < 64; k++) nxt[k] = up_g[k / 8] ? ext[k] : ext[k + 2];
 
   // only the group holding the bit that the shift changes is clocked
   logic [7:0] grp_en;
   always_comb
     for (int g = 0; g < 8; g++)
-      grp_en[g] = up_q ? (ext[8*g]     & ~ext[8*g + 8])
-                       : (ext[8*g + 1] & ~ext[8*g + 9]);
+      grp_en[g] = up_g[g] ? (ext[8*g]     & ~ext[8*g + 8])
+                          : (ext[8*g + 1] & ~ext[8*g + 9]);
 
   // skip: the keeper's carry holds the register for one cycle (below)
   logic skip;
@@ -100,13 +117,11 @@ module ldo_ctrl #(
   logic [1:0] ecount;    // cycles to the next escape tick
   logic       eslip;     // a slip since the last escape tick
   logic [3:0] clean;     // slip-free cycles in a row, saturating
-  logic       d_last, d_last2;
   logic       carry_p;    // a carry waiting for the next cycle decided DOWN
 
   wire        active  = keep & (hold == 5'd0);
   // a slip is a repeated decision; a third one in a row is slewing and is not counted
-  wire        slip    = (up_q == d_last) & (d_last != d_last2);
-  wire        warn    = ev_q & (up2_q == up_q);
+  wire        slip    = rep & ~rep_p;
   wire        win_end = (wcount == 4'(WIN - 1));
   wire [1:0]  nslip_n = (nslip == 2'd3) ? nslip : nslip + {1'b0, slip};
   wire        norm    = active & ~escape;  // the keeper outside its escape
@@ -114,6 +129,9 @@ module ldo_ctrl #(
   wire        esc_off = escape & ~slip & (clean >= 4'(ESC_OUT - 1));
   wire        esc_tick = escape & (ecount == 2'd0);
   wire        esc_step = esc_tick & (eslip | slip);
+  // the keeper reads UP only in a cycle where it can act on it, so that UP's toggle each cycle
+  // stays out of its arithmetic
+  (* keep *) wire up_k = up_q & (warn | slip | carry_p);
 
   wire [4:0]  word_max = 5'(WORD_MAX);
   // a warning, or outside the escape a slip, in a cycle decided UP asks for more current, in one
@@ -121,29 +139,25 @@ module ldo_ctrl #(
   wire signed [6:0] delta = (warn ? 7'sd1 : 7'sd0)
                           + ((slip && !escape) ? 7'(SLIP_STEP) : 7'sd0);
   wire signed [6:0] word_s = $signed({2'b00, word});
-  wire signed [6:0] word_t = up_q ? word_s + delta : word_s - delta;
+  wire signed [6:0] word_t = up_k ? word_s + delta : word_s - delta;
   wire        over   = word_t > $signed({2'b00, word_max});
   wire [4:0] word_c = (word_t < 7'sd0) ? 5'd0 : (over ? word_max : word_t[4:0]);
   wire [4:0] word_e = (word_c >= word_max) ? 5'd0 : word_c + 5'd1;
   // carry: outside the escape a word asked above its top trades 16 sixteenths (four quarter
   // cells) for one unit of the register on the next cycle decided DOWN, where the register would
   // step down; the current stays within a cell ratio of where it was
-  wire        carry_now = norm & carry_p & ~up_q & (word_c >= 5'd16);
+  wire        carry_now = norm & carry_p & ~up_k & (word_c >= 5'd16);
   assign      skip      = carry_now;
   wire [4:0] word_k = carry_now ? word_c - 5'd16 : word_c;
   wire [4:0] word_n = !active ? word : (esc_step ? word_e : word_k);
 
   wire [4:0] fine_init_c = (fine_init > word_max) ? word_max : fine_init;
 
-  // fast state: changes every cycle of mode 1
+  // slip window counter
   always_ff @(posedge clk)
     if (!rst_i_n) begin
       wcount <= 4'd0;
-      d_last <= 1'b0;
-      d_last2 <= 1'b1;
     end else begin
-      d_last <= up_q;
-      d_last2 <= d_last;
       // slip windows run back to back; one starts with each escape
       wcount <= (!active || win_end || esc_on) ? 4'd0 : wcount + 4'd1;
     end
@@ -155,7 +169,7 @@ module ldo_ctrl #(
   wire [1:0] ecount_n = (!escape || esc_tick) ? 2'(ESC_EVERY - 1) : ecount - 2'd1;
   wire       eslip_n  = (!escape || esc_tick) ? 1'b0 : (eslip | slip);
   wire [3:0] clean_n  = slip ? 4'd0 : ((clean == 4'd15) ? clean : clean + 4'd1);
-  wire       carry_n  = norm & up_q & (over | carry_p);
+  wire       carry_n  = norm & up_k & (over | carry_p);
   wire [20:0] slow   = {word, hold, nslip, escape, ecount, eslip, clean, carry_p};
   wire [20:0] slow_n = {word_n, hold_n, nslip_w, escape_n, ecount_n, eslip_n, clean_n, carry_n};
 
