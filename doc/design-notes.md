@@ -206,6 +206,21 @@ runs of its netlist, all on this machine.
   capture, the synchroniser, the slip window's counter and last decisions, one group of the
   register, the arithmetic that follows UP, and the tree. Still 6.6 times the plan's 50 uW
   (`ctrl_power`).
+- **A third attempt brought the controller to 136 uW, still 2.7 times the plan's 50 uW** (`flow`
+  on this machine at commit ec75286, the same mode-1 run and reading, not yet in CI). Per
+  instance, the 330 uW went to the tree's 41 `buf_8` cells (83 uW), the 23 flops clocked a cycle
+  (86 uW), and UP's toggle each cycle through 16 placement buffers (28 uW) into 111 loads, the
+  register's next-state muxes and the keeper's arithmetic. Fix: UP reaches only the register
+  groups at the thermometer's edge and the keeper only in a cycle where it acts, the slip test
+  reads two repeat flags taken on CLK falling, which hold still in mode 1, the second decision
+  and its flag became one warning flop, and the synchroniser got its own gate. The flow builds
+  the tree of `buf_1` and `buf_2` without delay buffers or dummy loads and synthesises for area.
+  The buffer list alone gave 285 uW, the RTL alone 205, both 166, the rest 136. A denser
+  placement (185 uW) was not kept. Now 19 flops are clocked a cycle (69 uW), with clock buffers
+  18, gates 14 and logic 18 uW, setup 0.98 ns and hold 0.09 ns. The bench reads 0 failures and
+  the reset test 0 unknown outputs. The floor is the flops' clock. OpenSTA reads 2.64 uW for a
+  `dfrbpq_1` clocked with D and Q still, so the 19 flops that mode 1 must clock cost 50 uW
+  alone (`ctrl_power`).
 
 ## Benches
 
