@@ -156,9 +156,10 @@ and its figures are in the design notes, **open** means it is listed in ``signof
      - the bridges switched 100 ps after the clock at every corner
      - medium
      - the bridges carry each corner's ``dfrbp_1`` clock-to-output delay at 23 fF (170, 250,
-       390 ps) and the routed clock latency (320, 500, 780 ps), keyed on the run's VIN; the whole
+       390 ps) and the routed clock latency to the latest flop (370, 590, 920 ps at the fast,
+       typical and slow Liberty, ``flow`` on d857145), keyed on the run's VIN; the whole
        quiescent current is stated beside ``ignd_ua``
-     - ``ctrl_smoke`` reads 540, 800 and 1220 ps from CLK to a unit's enable at ff_cold, tt and
+     - ``ctrl_smoke`` reads 590, 890 and 1360 ps from CLK to a unit's enable at ff_cold, tt and
        ss_hot, recorded; ``reg`` and ``step`` at every corner, in place
    * - R26
      - RST_N left the feed-forward branch on: a latch that powers up with UP = 1 holds two units
