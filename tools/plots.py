@@ -82,7 +82,7 @@ def startup(run, out):
     a.axvline(2.0, color="k", lw=0.5, ls=":")
     a.set_xlabel("time from power-up (us); RST_N released at 2 us")
     a.set_ylabel("V")
-    a.set_title("start-up from rest, 1 mA resistive load, tt (startup, core extracted)")
+    a.set_title("start-up from rest, 900 ohm load, tt (startup, core extracted)")
     a.legend(loc="lower right")
     a.grid(True, lw=0.3)
     fig.tight_layout()

@@ -519,6 +519,11 @@ schematic (30, 30 and 10 mismatch samples).
 - **The logic bench passed an RTL whose falling-edge flops cleared only at the next falling
   edge.** Cause: it compared only at the end of each period. Fix: a second compare 9 ns into the
   period.
+- **`ctrl_smoke` had not run since the first cut.** Its controller instance kept the first cut's
+  ports (no UP2, FINE_INIT or keeper cells), so ngspice refused it ("too few parameters"), and
+  with no row on it no run showed that. Fix: the present ports, KEEP = 0; it now also reads the
+  units on in reset (0) and the bridges' delay from CLK to a unit's enable (590, 890 and
+  1360 ps at ff_cold, tt and ss_hot, `signoff sim` at d857145 with the latency of that flow).
 - **ldo_ffwd, first drawing:** the generated 0.3/0.13 um pull-up crowded its own vias (Metal1,
   Metal2, Via1 spacing): drawn without the generator's vias and with its own, away from the gate
   contacts. LVS found no rppd: Magic's GDS lacks EXTBlock and pSD over the resistor body, so the
