@@ -6,8 +6,9 @@ cicldoripple startup bench: from rest, VOUT from zero after reset
 * Figures: settle_us = time from the release to the last entry of VOUT into VREF +/- 20 mV;
 * dev_last2us_mv = the peak |VOUT - VREF| over the last 2 us of the run; vbp_1us_v = VBP 1 us
 * after power-up (the bias servo's own settling); vout_release_mv = VOUT at the release, where
-* RST_N has held every unit and the branch off since power-up. The bench refuses a figure (quits
-* non-zero) if VOUT is outside the band in the last 2 us.
+* RST_N has held every unit and the branch off since power-up; peak_mv = VOUT's highest point above
+* VREF after the release. The bench refuses a figure (quits non-zero) if VOUT is outside the band
+* in the last 2 us.
 .param tper=20n
 .param trel=2u
 .param tstop=12u
@@ -62,6 +63,9 @@ set s_trl = "$&trl"
 meas tran vout_rel FIND v(vout) AT=$s_trl
 let vout_release_mv = vout_rel*1e3
 echo "vout_release_mv = $&vout_release_mv"
+meas tran vpeak MAX v(vout) from=$s_trl to=$s_tsp
+let peak_mv = (vpeak - 0.9)*1e3
+echo "peak_mv = $&peak_mv"
 let dhi = abs(dev_hi - 0.9)
 let dlo = abs(dev_lo - 0.9)
 let dev_last2us_mv = dhi*1e3

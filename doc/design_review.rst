@@ -142,6 +142,15 @@ and its figures are in the design notes, **open** means it is listed in ``signof
        loads' schematics
      - ``signoff run`` on ``ldo_ffwd`` (``beta`` 2.0 on ``layout`` at the three corners,
        SIGNOFF PASS) and on ``ldo_cmp``, in place
+   * - R23
+     - VOUT's peak was never measured: a 2 to 0.1 mA release leaves the register shedding one
+       unit a cycle while the excess charges the bank
+     - medium
+     - ``startup`` prints ``peak_mv``; a ``release`` bench prints ``peak_mv`` and ``recover_us``;
+       three stretch rows (100 mV, 100 mV, 1 us); the mend, a coarse step, is beyond the
+       specification
+     - ``startup_peak``, ``release_peak`` and ``release_recover`` at every corner, in place; the
+       release misses both goals (VOUT stops just below VIN, design notes), open
    * - R24
      - the register and the keeper's word load their reset values only on a clock edge, so with
        VIN up before CLK up to 64 units can start on

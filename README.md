@@ -25,7 +25,7 @@ comparator's threshold alone.
            ▼                                            ▼
        [ldo_cmp] ◀── VOUT       RST_N, INIT[6:0], FINE_INIT[4:0], KEEP ─▶[ldo_ctrl] (SV, d_cosim)
         │ UP, UP2 ─────────────▶ ldo_ctrl ─ EV2
-        │ UP ───────────▶ [ldo_ffwd] 2 units (β = 2) ──────────────────┐
+        │ UP ───────────▶ [ldo_ffwd] 2 units (β = 2) ◀─ RST_N ─────────┐
         └─▶ ldo_ctrl: therm[63:0] ─▶ 64 × [ldo_unit] ─────────────────┤
                       quarter[4:0], fine[1:0] ─▶ 5 × [ldo_frac] (¼),   │
                                                  3 × [ldo_fine] (1/16) ┤
@@ -36,8 +36,9 @@ comparator's threshold alone.
 
 ## Results
 
-Figures of `signoff run` in the CI run of commit 4fcfde2, worst over each corner's runs; met
-unless marked. 'Core extracted' means the comparator and the feed-forward branch simulated from
+Figures of `signoff run` in the CI run of commit e521c29, worst over each corner's runs; met
+unless marked (that run's only failure was the planted fault `unit_half_width_model`, no longer
+caught and now a listed miss in `signoff/pending`). 'Core extracted' means the comparator and the feed-forward branch simulated from
 their extracted layouts, the other analog cells (units, keeper cells, clock buffer, bias servo,
 bank) from their SPICE netlists, which is how every regulator bench now runs; 'layout' the drawn
 cell alone extracted, its loads from their netlists; 'schematic' every cell from its netlist;
@@ -47,28 +48,34 @@ cell alone extracted, its loads from their netlists; 'schematic' every cell from
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
 | limit-cycle mode, 0.1 / 0.5 / 1 / 2 mA | ≤ 1 | 1 | 1 | 1 | core extracted |
-| ripple at 1 mA (mV) | ≤ 20 (stretch ≤ 10) | 9.1 | 7.7 | 12.5 (stretch missed) | core extracted |
-| mean VOUT − VREF, 4 loads × 5 mismatch samples (mV) | ±20 | -2.8 to 2.7 | -4.3 to 4.3 | -3.3 to 3.3 | core extracted |
-| VOUT − VREF at 1 mA (mV) | ±20 | 0.39 | -0.67 | -0.02 | core extracted |
-| ground current at 1 mA (µA); the controller beside it | ≤ 50 | 48.0; controller 330 µW (275 µA), whole ≈ 323 µA | — | — | core extracted; routed |
-| undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.1 | 23.2 | 32.8 | core extracted |
-| start-up after reset (µs) | ≤ 10 | 0.92 | 0.79 | 1.01 | core extracted |
+| ripple at 1 mA (mV) | ≤ 20 (stretch ≤ 10) | 9.0 | 7.6 | 11.6 (stretch missed) | core extracted |
+| mean VOUT − VREF, 4 loads × 5 mismatch samples (mV) | ±20 | -3.1 to 4.6 | -4.5 to 3.0 | -3.4 to 4.0 | core extracted |
+| VOUT − VREF at 1 mA (mV) | ±20 | -0.03 | -1.13 | 0.16 | core extracted |
+| ground current at 1 mA (µA); the controller beside it | ≤ 50 | 48.2; controller 133 µW (111 µA), whole ≈ 159 µA | — | — | core extracted; routed |
+| undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.9 | 23.4 | 23.3 | core extracted |
+| start-up after reset (µs) | ≤ 10 | 1.08 | 0.85 | 0.94 | core extracted |
+| branch current in reset, clock held, UP = 1 (µA) | ≤ 1 (project row) | 0.00005 | 0.0003 | 0.00003 | core extracted |
 | comparator offset sigma, 30 samples (mV) | ≤ 3 | 2.01 | — | — | layout |
 | full scale at −20 / 85 °C (mA) | ≥ 2.5 | 3.41 to 3.48 | 3.20 to 3.21 | 3.59 to 3.64 | schematic |
 | feed-forward branch strength | 1.9 to 2.1 | 2.00 | 2.00 | 2.00 | layout |
 | bias servo phase margin (deg) | ≥ 60 | 89.2 | 91.7 | 62.5 | schematic |
-| ripple, model against transistors (mV) | ≤ 3 | 0.37 | 0.55 | 1.42 | model, core extracted |
-| worst LCO mode, 20 µA to 2 mA | ≤ 1 (stretch) | 3.9 (missed) | 4.0 (missed) | 4.1 (missed) | model |
+| ripple, model against transistors (mV) | ≤ 3 | 0.27 | 0.58 | 0.35 | model, core extracted |
+| worst LCO mode, 20 µA to 2 mA | ≤ 1 (stretch) | 3.9 (missed) | 3.9 (missed) | 4.2 (missed) | model |
 | controller bench failures | 0 | 0 | — | — | RTL |
 | unknown outputs after reset | 0 | 0 | — | — | RTL |
-| routing violations; setup slack (slow), hold slack (fast), 5 % derate (ns) | 0; ≥ 0; ≥ 0 | 0; 1.13; 0.10 | — | — | routed |
+| routing violations; setup slack (slow), hold slack (fast), 5 % derate (ns) | 0; ≥ 0; ≥ 0 | 0; 0.92; 0.10 | — | — | routed |
 
-The controller's 330 µW (flow in the CI run of 4b4cb28, typical Liberty, activity of a mode-1
-gate-level run, 23 flops clocked a cycle) is 6.6 times the plan's 50 µW, so the macro's whole
-quiescent current is about 323 µA at tt, 1 mA (`signoff/pending`). Not covered by a row: a load release from 2
-to 0.1 mA lifts VOUT 407 mV above VREF for about 2 us at ff_cold, since the register sheds one unit
-a clock (`reg` variant, schematic, once outside CI; design notes). Below about 80 µA no mode-1
-cycle can supply the load, and the model shows modes of about 4 at 20 µA.
+RST_N low turns every unit, keeper cell and the feed-forward branch off at once, with or without
+a clock (the register and the keeper's word clear asynchronously, each branch's driver is a NAND
+of UP and RST_N). The benches' controller is the RTL through `d_cosim`, its output bridges
+switching each corner's flop delay plus the routed clock latency after the clock (0.59, 0.89 and
+1.36 ns at ff_cold, tt and ss_hot). The controller's 133 µW (flow in the CI run of e521c29, typical
+Liberty, activity of a mode-1 gate-level run, 19 flops clocked a cycle) is 2.7 times the plan's
+50 µW, so the macro's whole quiescent current is about 159 µA at tt, 1 mA (`signoff/pending`).
+Not covered by a row: a load release from 2 to 0.1 mA lifts VOUT 407 mV above VREF for about 2 us
+at ff_cold, since the register sheds one unit a clock (`reg` variant, schematic, once outside CI;
+design notes). Below about 80 µA no mode-1 cycle can supply the load, and the model shows modes of
+about 4 at 20 µA.
 
 The regulator benches bound ngspice's time step to 50 ps while a latch of the comparator decides
 (`benches/latch_step.va`, a Verilog-A element that draws no current, built by OpenVAF). Without

@@ -18,7 +18,7 @@ below is trimmed.
            ▼                                            ▼
        [ldo_cmp] ◀── VOUT       RST_N, INIT[6:0], FINE_INIT[4:0], KEEP ─▶[ldo_ctrl]
         │ UP, UP2 ─────────────▶ ldo_ctrl ─ EV2
-        │ UP ───────────▶ [ldo_ffwd] 2 units (β = 2) ──────────────────┐
+        │ UP ───────────▶ [ldo_ffwd] 2 units (β = 2) ◀─ RST_N ─────────┐
         └─▶ ldo_ctrl: therm[63:0] ─▶ 64 × [ldo_unit] ─────────────────┤
                       quarter[4:0], fine[1:0] ─▶ 5 × [ldo_frac] (¼),   │
                                                  3 × [ldo_fine] (1/16) ┤
@@ -36,7 +36,7 @@ below is trimmed.
 | VOUT | output | the regulated output; the comparator senses it at the macro |
 | VREF | input | 0.9 V reference; it sees gate loads and the 40 pF C_ref only |
 | CLK | input | 50 MHz; the comparator decides on the rising edge |
-| RST_N | input | low holds the controller in reset; the register loads INIT and the keeper's word FINE_INIT on the clock edges while it is low, and the controller runs from the second rising edge after its release |
+| RST_N | input | low turns every unit, keeper cell and the feed-forward branch off at once, with or without a clock; the register loads INIT and the keeper's word FINE_INIT on the two rising edges after the release, and the controller runs from the second |
 | INIT[6:0] | input | units on after reset, 0 to 64 (0 in use) |
 | FINE_INIT[4:0] | input | the keeper's word after reset, in sixteenths of a unit, 0 to 23 (0 in use) |
 | KEEP | input | 1 turns the keeper and the comparator's second evaluations on; 0 holds the word |
@@ -76,13 +76,15 @@ Figure 1 shows the 1 mA cycle at tt.
 *Figure 1. The mode-1 cycle at 1 mA, tt: the last 8 cycles of the `reg` window (`make plots`,
 core extracted).*
 
+While RST_N is low, the register and the keeper's word are cleared and each branch's driver
+holds its unit off, whether the clock runs or not, so VOUT starts from zero. The branch's driver
+is a NAND of UP and RST_N, so a comparator latch that powers up with UP = 1 cannot turn the
+branch on (`reset_branch`: the branch's current in reset stays below 1 nA at every corner).
 After RST_N rises, the register climbs one unit a clock from INIT = 0 and the keeper holds off
 for its first cycles. Figure 2 shows a start from rest with VIN, VREF and CLK coming on at t = 0
-and RST_N released at 2 us. Note that VOUT sits near 0.1 V before the release: the branch follows
-the comparator's latch, not the reset, so with the clock running it regulates a little current
-into the 900 ohm load during reset. VOUT also overshoots by about 75 mV before it settles,
-because the register keeps climbing until VOUT plus the lead reaches VREF. Neither is yet covered
-by a row (see the open items below).
+and RST_N released at 2 us. VOUT is 0.07 mV at the release. It overshoots by about 90 mV before
+it settles, because the register keeps climbing until VOUT plus the lead reaches VREF. No row
+covers the overshoot yet (see the open items below).
 
 ![Start-up from rest, tt](startup.png)
 
@@ -97,8 +99,10 @@ and the register then walks up one unit a clock.
 
 ## Results
 
-Every figure below comes from `signoff run` in the CI run of commit 4fcfde2 on a clean clone,
-worst over each corner's runs, unless the row names another run. The source column says what
+Every figure below comes from `signoff run` in the CI run of commit e521c29 on a clean clone,
+worst over each corner's runs, unless the row names another run. That run failed only on the
+planted fault `unit_half_width_model`, which the agreement row no longer catches (a listed miss in
+`signoff/pending`). The source column says what
 was simulated: "core extracted" means the comparator and the feed-forward branch from their
 extracted layouts and the other analog cells from their SPICE netlists (every regulator bench
 runs so), "schematic" every analog cell from its SPICE netlist, "layout" the drawn cell alone
@@ -108,48 +112,53 @@ parameters from that corner's block decks, and "RTL" or "routed" the controller'
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
 | limit-cycle mode at 0.1, 0.5, 1 and 2 mA | ≤ 1 | 1 | 1 | 1 | core extracted |
-| ripple at 1 mA (mV pk-pk) | ≤ 20 (stretch ≤ 10) | 9.14 | 7.67 | 12.51 (stretch missed) | core extracted |
-| mean VOUT − VREF, 4 loads × 5 mismatch samples (mV) | ±20 | −2.75 to 2.67 | −4.28 to 4.30 | −3.26 to 3.28 | core extracted |
-| VOUT − VREF at 1 mA (mV) | ±20 | 0.39 | −0.67 | −0.02 | core extracted |
-| ground current at 1 mA (µA) | ≤ 50 | 48.0 | — | — | core extracted |
-| undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.1 | 23.2 | 32.8 | core extracted |
-| start-up after reset, from rest (µs) | ≤ 10 | 0.92 | 0.79 | 1.01 | core extracted |
-| peak \|VOUT − VREF\| over the last 2 µs of start-up (mV) | — | 5.7 | 5.8 | 6.1 | core extracted |
+| ripple at 1 mA (mV pk-pk) | ≤ 20 (stretch ≤ 10) | 9.00 | 7.59 | 11.64 (stretch missed) | core extracted |
+| mean VOUT − VREF, 4 loads × 5 mismatch samples (mV) | ±20 | −3.07 to 4.60 | −4.52 to 3.05 | −3.35 to 4.05 | core extracted |
+| VOUT − VREF at 1 mA (mV) | ±20 | −0.03 | −1.13 | 0.16 | core extracted |
+| ground current at 1 mA (µA) | ≤ 50 | 48.2 | — | — | core extracted |
+| undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.9 | 23.4 | 23.3 | core extracted |
+| start-up after reset, from rest (µs) | ≤ 10 | 1.08 | 0.85 | 0.94 | core extracted |
+| peak \|VOUT − VREF\| over the last 2 µs of start-up (mV) | — | 4.9 | 5.0 | 5.2 | core extracted |
+| VOUT at the release of RST_N, from rest (mV) | — | 0.07 | 0.09 | 0.06 | core extracted |
+| branch current in reset, clock held, UP = 1, no load and 0.1 mA (µA) | ≤ 1 (project row) | 0.00005 | 0.0003 | 0.00003 | core extracted |
 | comparator offset sigma, 30 samples (mV) | ≤ 3 | 2.01 | — | — | layout (`ldo_cmp`) |
 | the same, schematic comparator (mV) | — | 1.79 | — | — | schematic (CI run of b312fed) |
 | array full scale at −20 and 85 °C (mA) | ≥ 2.5 | 3.41 to 3.48 | 3.20 to 3.21 | 3.59 to 3.64 | schematic |
 | feed-forward branch over one unit (beta) | 1.9 to 2.1 | 2.00 | 2.00 | 2.00 | layout (`ldo_ffwd`) |
 | bias servo phase margin (deg) | ≥ 60 | 89.2 | 91.7 | 62.5 | schematic |
-| ripple at 1 mA, model against transistors (mV) | ≤ 3 | 0.37 | 0.55 | 1.42 | model and core extracted |
-| the model's ripple / the transistors' (mV), slips 0 / 0 | — | 9.99 / 9.62 | 7.68 / 8.24 | 11.08 / 12.51 | model and core extracted |
-| worst LCO mode, 20 µA to 2 mA | ≤ 1 (stretch) | 3.94 (missed) | 4.00 (missed) | 4.14 (missed) | model |
+| ripple at 1 mA, model against transistors (mV) | ≤ 3 | 0.27 | 0.58 | 0.35 | model and core extracted |
+| the model's ripple / the transistors' (mV), slips 0 / 0 | — | 9.35 / 9.07 | 6.81 / 7.39 | 11.11 / 11.46 | model and core extracted |
+| worst LCO mode, 20 µA to 2 mA | ≤ 1 (stretch) | 3.94 (missed) | 3.94 (missed) | 4.20 (missed) | model |
 | controller bench failures | 0 | 0 | — | — | RTL |
 | unknown outputs after reset | 0 | 0 | — | — | RTL |
 | routing violations | 0 | 0 | — | — | routed |
-| setup slack, slow Liberty, 5 % derate (ns) | ≥ 0 | 1.13 | — | — | routed |
+| setup slack, slow Liberty, 5 % derate (ns) | ≥ 0 | 0.92 | — | — | routed |
 | hold slack, fast Liberty, 5 % derate (ns) | ≥ 0 | 0.10 | — | — | routed |
 
 The controller is routed once, by the kit's stock OpenROAD flow at 50 MHz with the slow and fast
 Liberty corners and a 5 % derate (`flow`), and its slacks stand in the tt column. It takes
-13,086 um2 in 919 cells (100 flops, 8 `sg13g2_lgcp_1` clock gates). UP is constrained as an
-input 0.5 to 2.5 ns after CLK, the comparator's measured delay range. The routed clock latency at
-the fast corner is 0.25 to 0.31 ns; `reg` at ff_cold, 1 mA with 310 ps on the clock bridge held
-mode 1 with no slip and 11.95 mV of ripple, against 12.70 mV at the default 50 ps (schematic,
-once outside CI).
+11,402 um2 in 875 cells (98 flops, 10 `sg13g2_lgcp_1` clock gates). UP is constrained as an
+input 0.5 to 2.5 ns after CLK, the comparator's measured delay range. In every regulator bench
+the controller's bridges switch the flops' clock-to-output delay (`dfrbp_1` at 23 fF: 170, 250
+and 390 ps at the fast, typical and slow Liberty) after the routed clock latency to the latest
+flop (370, 590 and 920 ps), taken at the Liberty corner of the run's VIN. From CLK to a unit's
+enable that is 590, 890 and 1360 ps at ff_cold, tt and ss_hot (`ctrl_smoke`).
 
 ## Quiescent current
 
-The ground current row counts the analog blocks only, as the specification defines it: 48.0 uA
-at tt and 1 mA (`reg`, core extracted). The controller draws no current in those benches, because it
-runs as RTL through `d_cosim`. Its own power comes from the flow: 330 uW at 50 MHz at the typical
-Liberty, with the switching activity of a 200-cycle mode-1 gate-level run of the routed netlist
-(flops 95 uW, logic 130 uW, clock tree 104 uW; 23 flops clocked every cycle, in the CI run of
-4b4cb28). That is 275 uA from 1.2 V, so the macro's whole quiescent current at tt and 1 mA is
-about 323 uA. The plan allows 50 uW for the controller and 60 uA for the whole, so this is the
-largest open item of the macro (`ctrl_power` in `signoff/pending`). The register and the keeper's
-slow state are clock-gated; what remains is clocked every cycle (the falling-edge capture, the
-synchroniser, the slip window's counter) or toggles with UP, and the clock tree is built of large
-buffers.
+The ground current row counts the analog blocks only, as the specification defines it: 48.2 uA
+at tt and 1 mA (`reg`, core extracted). The controller draws no current in those benches, because
+it runs as RTL through `d_cosim`. Its own power comes from the flow: 133 uW at 50 MHz at the
+typical Liberty, with the switching activity of a 200-cycle mode-1 gate-level run of the routed
+netlist (flops 68 uW, logic 30 uW, clock tree 35 uW; 19 flops clocked every cycle, in the CI run
+of e521c29). That is 111 uA from 1.2 V, so the
+macro's whole quiescent current at tt and 1 mA is about 159 uA. The plan allows 50 uW for the
+controller, so this stays an open item (`ctrl_power` in `signoff/pending`). The register's
+groups, the keeper's slow state and the reset synchroniser are clock-gated, UP reaches only the
+register group at the thermometer's edge and the keeper only in a cycle where it acts, and the
+clock tree is built of the smallest buffers. What is left is mostly the clock pins of the flops
+that mode 1 must clock every cycle: at 2.64 uW each (OpenSTA, a `dfrbpq_1` clocked with D and Q
+still) those alone come to about 50 uW.
 
 ## Minimum load
 
@@ -204,11 +213,10 @@ yet is listed in `signoff/pending`; for a user the items below matter most.
 
 | item | best figure | source |
 |---|---|---|
-| controller power | 330 uW at 50 MHz against the plan's 50 uW | routed, mode-1 activity |
+| controller power | 133 uW at 50 MHz against the plan's 50 uW | routed, mode-1 activity |
 | mode 1 below about 80 uA | mode 3.9 to 4.1 at 20 uA (stretch row) | model |
-| VOUT after a 2 → 0.1 mA release | 407 mV above VREF for about 2 us at ff_cold | schematic, once outside CI |
-| start-up overshoot | about 75 mV above VREF at tt (Figure 2) | core extracted |
-| reset with no clock | the register loads its reset value only on a clock edge, and the branch follows the comparator's latch through reset | RTL and schematic |
-| ripple stretch goal | 12.51 mV at ff_cold against 10 mV | core extracted |
+| VOUT after a 2 → 0.1 mA release | 287, 169 and 408 mV above VREF at tt, ss_hot and ff_cold, back within 20 mV after 1.3 to 2.0 us (`release`, goal 100 mV and 1 us) | core extracted, `signoff sim` outside CI |
+| start-up overshoot | about 92 mV above VREF at tt (Figure 2; `startup` prints `peak_mv`, goal 100 mV) | core extracted |
+| ripple stretch goal | 11.64 mV at ff_cold against 10 mV | core extracted |
 | the comparator's whole noise | input pair alone estimated, 0.27 to 0.32 mV rms | estimate |
 

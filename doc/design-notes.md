@@ -451,6 +451,17 @@ runs of its netlist, all on this machine.
   20 mV 1.95 us after the edge. The keeper is not locked high: mode 1 returns 101 cycles after the
   drop and the last 64 cycles hold it without a slip (word 4-6, ripple 12.9 mV, mean +0.3 mV).
   Not mended: no row of the specification covers a load release; it is stated for the datasheet.
+- **After a release VOUT's peak is set by VIN, not by the walk** (design review R23; `release`,
+  core extracted, `signoff sim` at the three corners outside CI on the tree after e521c29).
+  Settled 64 cycles at 2 mA, the load falls to 0.1 mA in 20 ns: VOUT peaks 286.5, 169.2 and
+  407.5 mV above VREF at tt, ss_hot and ff_cold, against VIN - VREF of 300, 180 and 420 mV, and
+  is back within 20 mV after 1.64, 1.31 and 1.95 us (the schematic run above read 407 mV and
+  1.95 us at ff_cold). The peak would be the lead plus the walk: the lead is R_z times the excess
+  current, about 0.25 V for 1.9 mA, less what the branch takes away at once, and the walk is the
+  excess charge while the register sheds about 35 units one a cycle, n^2/2 = 610 unit cycles of
+  about 1.1 pC each, 1.7 V on 400 pF. Both together are far above VIN - VREF, so the units run out
+  of drain-source voltage and VOUT stops just below VIN at every corner. Only a coarser step (the
+  coarse array with burst clocking, beyond the specification) can bring it under the 100 mV goal.
 - **The 1 ns step cap leaves the cycle as it is at 20 ps** (design review R2; `reg` at ff_cold,
   1 mA, schematic, once outside CI). All 217 decisions were the same; in window cycles with equal
   keeper words each cycle's peak-to-peak agreed within 0.15 mV. The window's ripple read 11.58 mV
