@@ -109,7 +109,7 @@ if {[catch {
     set plus [params::plusargs $figures]
     lappend plus +iload=$iload +settle=$settle +window=$window +init=[expr {int($k)}] \
         +finit=[expr {int($w)}] +cycle_file=[file join $dir model_cycles.txt] \
-        +kick_file=[file join $dir kick.txt]
+        +kick_file=[file join $dir kick.txt] +iv_file=[file join $dir unit_iv.txt]
     set out [exec $model {*}$plus]
     set channel [open model.log w]
     puts $channel $out

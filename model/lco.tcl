@@ -40,14 +40,14 @@ proc readFigures {path} {
 }
 
 # One model run: the branch scaled to beta units at the measured dynamic loss, the counter's
-# figures on the model's own trace
-proc mode {figures kick iload beta keep dir} {
+# figures on the model's own trace; blocks holds the block decks' tables
+proc mode {figures blocks iload beta keep dir} {
     global model counter settle window
     set over [dict create beta_dyn [expr {[dict get $figures beta_dyn] * $beta / 2.0}]]
     set trace [file join $dir lco_model_trace.txt]
     set plus [params::plusargs [dict merge $figures $over]]
     lappend plus +iload=$iload +keep=$keep +settle=$settle +window=$window +lco_file=$trace \
-        +kick_file=$kick
+        +kick_file=[file join $blocks kick.txt] +iv_file=[file join $blocks unit_iv.txt]
     set out [exec $model {*}$plus]
     if {![regexp -line {^t0 = (\S+)$} $out -> t0]} {
         params::refuse "the model printed no window start"
@@ -73,7 +73,7 @@ proc bench {} {
     set worstLoad {}
     set light {}
     foreach iload [loads 16] {
-        set m [dict get [mode $figures [file join $dir kick.txt] $iload 2 1 $dir] lco_mode]
+        set m [dict get [mode $figures $dir $iload 2 1 $dir] lco_mode]
         if {$m > $worst} {
             set worst $m
             set worstLoad $iload
@@ -98,12 +98,12 @@ proc map {out corners} {
     set table {}
     foreach {corner path} $corners {
         set figures [readFigures $path]
-        set kick [file join [file dirname $path] kick.txt]
+        set blocks [file dirname $path]
         foreach beta {0 1 2} {
             foreach keep {1 0} {
                 set modes {}
                 foreach iload [loads 40] {
-                    set r [mode $figures $kick $iload $beta $keep $out]
+                    set r [mode $figures $blocks $iload $beta $keep $out]
                     puts $csv [join [list $corner $beta $keep $iload [dict get $r lco_mode] \
                         [dict get $r lco_slips] [dict get $r init] [dict get $r keeper_word]] ,]
                     lappend modes $iload [dict get $r lco_mode]

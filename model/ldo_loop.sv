@@ -1,8 +1,9 @@
 // ldo_loop: real-number model of the cicldoripple loop around the controller's own RTL.
 //
 // The output bank is C_hf on VOUT and R_z in series with C_main, integrated in fixed steps of
-// dt. Each switched cell (array unit, feed-forward branch, keeper cell) carries its share of the
-// unit current Iu(VOUT) = Iu + gu*(VREF - VOUT), with gu the measured dI/dVOUT of one unit. The
+// dt. Each switched cell (array unit, feed-forward branch, keeper cell) carries its share of one
+// unit's current at VOUT, read from the unit deck's sweep of its drain from 0 V to past VIN, so
+// that it falls to zero as VOUT nears VIN (without the table: Iu + gu*(VREF - VOUT)). The
 // comparator decides on each rising clock edge and drives UP tcmp later, and the branch follows
 // UP taux later; the register and the keeper's cells follow the controller's outputs treg after
 // the edge. On the cycles that the controller enables, the same comparator decides a second time
@@ -44,6 +45,7 @@ module ldo_loop #(
   localparam real RREF = 50.0;     // VREF's source resistance (ohm)
 
   string kick_file    = "";      // the kickback table (none: no kickback)
+  string iv_file      = "";      // the unit's current against VOUT (none: the linear law)
 
   // ---- the same in SI units and ps, as the equations below use them ----
   real iu, gu, kq, k16, k8, beta, chf, cmain, rz, tcmp, taux, treg, tph, vos, dvos2, vmem, vnoise;
@@ -51,7 +53,8 @@ module ldo_loop #(
   // ---- run ----
   real    iload   = 1e-3;
   real    iload2  = -1.0; // load after tload2 (negative: no change)
-  integer tload2  = 0;    // cycle of the load change
+  integer tload2  = 0;    // cycle of the load change, which starts a 20 ns edge at its rising edge
+  real    vout0   = -1.0; // VOUT and the bank at the start (negative: VREF)
   integer settle  = 96;   // cycles after reset release before the window
   integer window  = 64;   // measured cycles
   integer nrst    = 3;    // cycles in reset
@@ -65,6 +68,8 @@ module ldo_loop #(
 
   localparam real T  = 20000.0;  // clock period (ps)
   localparam real DT = 50.0;     // integration step (ps)
+  localparam real TEDGE = 20000.0;  // load change's edge (ps)
+  localparam real BAND = 0.02;      // VOUT's band about VREF for the recovery time (V)
 
   // ---- controller ----
   logic        clk = 1'b0, rst_n = 1'b0, up = 1'b0, up2 = 1'b0, keep_l, ev2;
@@ -130,16 +135,49 @@ module ldo_loop #(
     return kick[d_edge][e_edge][bin] / (KBIN * 1e-12);
   endfunction
 
+  function automatic real absolute(real x);
+    return (x < 0.0) ? -x : x;
+  endfunction
+
+  // ---- one unit's current at VOUT: the table, linear between its points and along its last
+  // ---- segment past VIN (the unit conducting backward); below 0 V the first point holds ----
+  real iv_v0 = 0.0, iv_dv = 1.0;
+  real iv_i[$];
+
+  function automatic real unit_i(real v);
+    automatic int  k;
+    automatic real f;
+    if (iv_i.size() == 0) return iu + gu * (vref - v);
+    f = (v - iv_v0) / iv_dv;
+    if (f < 0.0) return iv_i[0];
+    k = $rtoi($floor(f));
+    if (k > iv_i.size() - 2) k = iv_i.size() - 2;
+    return iv_i[k] + (f - k) * (iv_i[k+1] - iv_i[k]);
+  endfunction
+
+  // ---- the load: iload, then toward iload2 over TEDGE from t_change; below VREF/2 it falls in
+  // ---- proportion to VOUT, as a real load does, so that a start from 0 V stays above 0 V ----
+  real t_change = -1.0;
+
+  function automatic real load_i(real t, real v);
+    automatic real i = iload;
+    if (t_change >= 0.0 && t >= t_change)
+      i = (t >= t_change + TEDGE) ? iload2 : iload + (iload2 - iload) * (t - t_change) / TEDGE;
+    if (v < vref / 2.0) i = (v > 0.0) ? i * v / (vref / 2.0) : 0.0;
+    return i;
+  endfunction
+
   // ---- output bank: C_hf dV/dt = I - Iload - Ipin - (V - Vm)/Rz,  C_main dVm/dt = (V - Vm)/Rz;
   // ---- the VREF pin: C_hf dVp/dt = (VREF - Vp)/Rref - Ipin ----
   real i_cells, i_load, i_pin, i_rz;
+  logic started = 1'b0;
   initial begin
-    vout  = vref;
-    vmain = vref;
-    vpin  = vref;
+    vpin = vref;
+    wait (started);
     forever begin
       #(DT);
-      i_cells = (n_reg + n_keep + n_aux) * (iu + gu * (vref - vout));
+      i_cells = (n_reg + n_keep + n_aux) * unit_i(vout);
+      i_load  = load_i($realtime - DT / 2.0, vout);
       i_pin   = i_kick($realtime - DT / 2.0);
       i_rz    = (vout - vmain) / rz;
       vout    = vout + (i_cells - i_load - i_pin - i_rz) * DT * 1e-12 / chf;
@@ -155,7 +193,9 @@ module ldo_loop #(
   integer nsum;
   logic d_prev;
   integer slips, toggles, steps, k_prev;
-  logic measuring = 1'b0;
+  integer last_repeat = 0;  // the last cycle after the release whose decision repeated the one before
+  logic   up_prev;
+  logic measuring = 1'b0, finished = 1'b0;
   string cycle_file = "", lco_file = "";
   integer cycle_fd = 0, lco_fd = 0;
 
@@ -182,14 +222,45 @@ module ldo_loop #(
     if (count != 4 * KBINS) $fatal(1, "model: %s holds %0d bins, not %0d", kick_file, count, 4 * KBINS);
   endtask
 
+  // the table as model/params.tcl writes it: a header, then VOUT (V) and the current (uA), evenly
+  // spaced
+  task automatic read_iv();
+    integer fd, got;
+    real v, i;
+    string header;
+    if (iv_file == "") return;
+    fd = $fopen(iv_file, "r");
+    if (fd == 0) $fatal(1, "model: cannot read %s", iv_file);
+    void'($fgets(header, fd));
+    while (!$feof(fd)) begin
+      got = $fscanf(fd, "%f %f\n", v, i);
+      if (got <= 0) break;
+      if (got != 2) $fatal(1, "model: unparsed line %0d of %s", iv_i.size() + 2, iv_file);
+      if (iv_i.size() == 0) iv_v0 = v;
+      else if (iv_i.size() == 1) iv_dv = v - iv_v0;
+      else if (absolute(v - iv_v0 - iv_i.size() * iv_dv) > 1e-3 * iv_dv)
+        $fatal(1, "model: %s is not evenly spaced at line %0d", iv_file, iv_i.size() + 2);
+      iv_i.push_back(i * 1e-6);
+    end
+    $fclose(fd);
+    if (iv_i.size() < 2 || iv_dv <= 0.0) $fatal(1, "model: %s holds no sweep", iv_file);
+  endtask
+
   function automatic integer word();
     return 4 * $countones(quarter) + 2 * fine[1] + fine[0];
   endfunction
 
-  // VOUT's extremes over the window and over each cycle, edge to edge
+  // VOUT's extremes over the window and over each cycle, edge to edge; after a load change its
+  // extremes and the last time it lay outside VREF +/- BAND
+  real vpeak = -10.0, vdip = 10.0, t_out = -1.0;
   always #(DT) begin
     if (vout < cmin) cmin = vout;
     if (vout > cmax) cmax = vout;
+    if (t_change >= 0.0 && !finished) begin
+      if (vout > vpeak) vpeak = vout;
+      if (vout < vdip) vdip = vout;
+      if (absolute(vout - vref) > BAND) t_out = $realtime;
+    end
     if (measuring) begin
       if (vout < vmin) vmin = vout;
       if (vout > vmax) vmax = vout;
@@ -228,6 +299,8 @@ module ldo_loop #(
     void'($value$plusargs("cycle_file=%s", cycle_file));
     void'($value$plusargs("lco_file=%s", lco_file));
     void'($value$plusargs("kick_file=%s", kick_file));
+    void'($value$plusargs("iv_file=%s", iv_file));
+    void'($value$plusargs("vout0=%f", vout0));
     read_kick();
     iu     = iu_ua * 1e-6;
     gu     = gout_ua_per_v * 1e-6;
@@ -247,6 +320,9 @@ module ldo_loop #(
     vmem   = offset2_pull_mv * 1e-3;
     vnoise = noise_mv * 1e-3;
     rnd_state = seed;
+    read_iv();
+    if (iv_i.size() != 0 && absolute(unit_i(vref) / iu - 1.0) > 0.01)
+      $fatal(1, "model: %s gives %g A at VREF against iu %g A", iv_file, unit_i(vref), iu);
     // preset: units k and word w (sixteenths) with (k + 0.5 + beta/2 + w/16) Iu = Iload, w mid-range
     x = iload / iu - 0.5 - beta / 2.0;
     code = (init >= 0) ? init : $rtoi($floor(x - 0.72 + 0.5));
@@ -258,9 +334,12 @@ module ldo_loop #(
     init_l = 7'(code);
     finit_l = 5'(wcode);
     keep_l = keep[0];
-    i_load = iload;
-    $display("model: iu=%g gu=%g chf=%g cmain=%g rz=%g beta=%g iload=%g init=%0d fine_init=%0d keep=%0d seed=%0d",
-             iu, gu, chf, cmain, rz, beta, iload, code, wcode, keep, seed);
+    vout  = (vout0 >= 0.0) ? vout0 : vref;
+    vmain = vout;
+    started = 1'b1;
+    $display("model: iu=%g gu=%g chf=%g cmain=%g rz=%g beta=%g iload=%g init=%0d fine_init=%0d keep=%0d seed=%0d cells=%s",
+             iu, gu, chf, cmain, rz, beta, iload, code, wcode, keep, seed,
+             (iv_i.size() != 0) ? iv_file : "linear");
     if (cycle_file != "") begin
       cycle_fd = $fopen(cycle_file, "w");
       if (cycle_fd == 0) $fatal(1, "model: cannot write %s", cycle_file);
@@ -277,7 +356,7 @@ module ldo_loop #(
     slips = 0; toggles = 0; steps = 0; vmin = 10.0; vmax = -10.0; vsum = 0.0; nsum = 0;
     for (n = -nrst; n < settle + window + (lco_fd != 0 ? 1 : 0); n++) begin
       if (n == 0) rst_n = 1'b1;
-      if (iload2 >= 0.0 && n == tload2) i_load = iload2;
+      if (iload2 >= 0.0 && n == tload2) t_change = $realtime;
       measuring = (n >= settle && n < settle + window);
       if (n == settle) $display("t0 = %.6e", $realtime * 1e-12);
       cmin = 10.0;
@@ -285,6 +364,8 @@ module ldo_loop #(
       clk = 1'b1;
       #(T / 2);
       // mid-period: the decision of this cycle, as the counter samples it
+      if (n >= 1 && n < settle + window && up == up_prev) last_repeat = n;
+      up_prev = up;
       if (n >= settle && n < settle + window) begin
         if (n > settle) begin
           if (up == d_prev) slips++;
@@ -298,6 +379,7 @@ module ldo_loop #(
         $fdisplay(lco_fd, "%.6e %0d 0 %0d", $realtime * 1e-12, up, word());
       clk = 1'b0;
       #(T / 2);
+      if (n == settle + window - 1) finished = 1'b1;
       if (cycle_fd != 0 && measuring)
         $fdisplay(cycle_fd, "%0d %0d %.7f %.7f", n - settle, d_prev, cmin, cmax);
       if (trace != 0 && n >= 0)
@@ -313,6 +395,12 @@ module ldo_loop #(
     $display("keeper_word = %0d", k_prev);
     $display("ripple_mv = %.3f", (vmax - vmin) * 1e3);
     $display("vout_err_mv = %.3f", (vsum / nsum - vref) * 1e3);
+    $display("last_repeat = %0d", last_repeat);
+    if (t_change >= 0.0) begin
+      $display("peak_mv = %.2f", (vpeak - vref) * 1e3);
+      $display("dip_mv = %.2f", (vdip - vref) * 1e3);
+      $display("recover_ns = %.1f", (t_out < t_change) ? 0.0 : (t_out - t_change) * 1e-3);
+    end
     $finish;
   end
 

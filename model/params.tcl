@@ -73,9 +73,10 @@ proc params::simulate {dir name expected} {
 
 # ---- block decks ----
 
-# unit, quarter and sixteenth cells on the bias servo's VBP, as the unit bench measures them
-proc params::unitDeck {} {
-    return {
+# unit, quarter and sixteenth cells on the bias servo's VBP, as the unit bench measures them; then
+# the unit's current against its drain from 0 V to 20 mV past VIN, for the model's cells
+proc params::unitDeck {dir} {
+    return [string map [list @IV@ [file join $dir unit_iv.txt]] {
 * VREF through 50 ohm onto C_ref; the cells' EN from a 50 ohm source at VIN
 Vin vin 0 {vdd}
 Vinb vinb 0 {vdd}
@@ -102,7 +103,14 @@ echo "ifine_ratio = $&ifine_ratio"
 dc Vu 0.89 0.91 0.02
 let gout_ua_per_v = 1e6*(i(Vu)[0]-i(Vu)[1])/0.02
 echo "gout_ua_per_v = $&gout_ua_per_v"
-.endc}
+let vtop = v(vin)[0] + 0.02
+set vtops = "$&vtop"
+dc Vu 0 $vtops 0.01
+let i_ua = 1e6*i(Vu)
+set wr_singlescale
+set wr_vecnames
+wrdata @IV@ i_ua
+.endc}]
 }
 
 # feed-forward branch against one unit, static and while UP toggles in the mode-1 pattern, with
@@ -423,7 +431,7 @@ proc params::readFile {path} {
 # the four block decks in dir; returns the figures, each checked for range
 proc params::measure {dir root} {
     variable figures
-    writeDeck $dir unit "model parameters: unit, quarter and sixteenth cells" [unitDeck]
+    writeDeck $dir unit "model parameters: unit, quarter and sixteenth cells" [unitDeck $dir]
     # dynamic beta over 1.0-2.0 us, not ffwd_beta's 2.6-4.2 us: 1.9410 against 1.941 at tt
     writeDeck $dir ffwd "model parameters: feed-forward branch, static and dynamic" [ffwdDeck 1.0e-6 2.0e-6]
     writeDeck $dir cmp "model parameters: comparator, branch and register delays, thresholds" [cmpDeck $root $dir]
