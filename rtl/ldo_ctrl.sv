@@ -5,11 +5,13 @@
 // second integrator: a word in sixteenths of a unit that drives five quarter cells and two fine
 // cells. On two neighbouring cycles out of four the comparator decides a second time early in the
 // cycle (UP2); a second decision equal to the cycle's own warns that the cycle sits near a slip,
-// and the word steps away from that side; a slip steps it too. After ESC_SLIPS slips in a window
-// the keeper escapes: it steps the word up, wrapping, every ESC_EVERY cycles that saw a slip, until
-// ESC_OUT cycles in a row have none. Outside the escape a word asked above WORD_MAX carries 16
-// sixteenths into the register on the next cycle decided DOWN, where the register then holds
-// instead of stepping down. At 0 the word stops: a borrow there slowed the acquisition from 0.
+// and the word steps away from that side; a slip steps it too, unless it comes two cycles after
+// another repeat, when it is the cycle coming back. After ESC_SLIPS slips in a window the keeper
+// escapes: it steps the word up, wrapping, every ESC_EVERY cycles that saw a slip, until ESC_OUT
+// cycles in a row have none, and a warning there counts only when the two decisions before it
+// differ. Outside the escape a word asked above WORD_MAX carries 16 sixteenths into the register
+// on the next cycle decided DOWN, where the register then holds instead of stepping down. At 0
+// the word stops: a borrow there slowed the acquisition from 0.
 // RST_N low clears the register and the word, so every unit and keeper cell is off with or without
 // a clock; INIT and FINE_INIT load on the two rising edges after its release.
 module ldo_ctrl #(
@@ -123,6 +125,7 @@ module ldo_ctrl #(
   logic       eslip;     // a slip since the last escape tick
   logic [3:0] clean;     // slip-free cycles in a row, saturating
   logic       carry_p;    // a carry waiting for the next cycle decided DOWN
+  logic       pair_p;     // the decision two cycles back repeated the one before it
 
   wire        active  = keep & (hold == 5'd0);
   // a slip is a repeated decision; a third one in a row is slewing and is not counted
@@ -134,15 +137,22 @@ module ldo_ctrl #(
   wire        esc_off = escape & ~slip & (clean >= 4'(ESC_OUT - 1));
   wire        esc_tick = escape & (ecount == 2'd0);
   wire        esc_step = esc_tick & (eslip | slip);
+  // In the escape a warning counts only when the two decisions before its cycle toggled. In a
+  // slipping state whose period is the second evaluations' own (1100), the evaluated DOWN cycle
+  // after two UPs warns every period and undid each escape step, so the escape never ended.
+  wire        warn_k  = warn & ~(escape & rep_p);
+  // a slip two cycles after a repeat (0011, or 11100 after a run) brings the cycle back, so it
+  // does not step the word; only the first slip of a pair does
+  wire        slip_k  = slip & ~pair_p;
   // the keeper reads UP only in a cycle where it can act on it, so that UP's toggle each cycle
   // stays out of its arithmetic
-  (* keep *) wire up_k = up_q & (warn | slip | carry_p);
+  (* keep *) wire up_k = up_q & (warn_k | slip_k | carry_p);
 
   wire [4:0]  word_max = 5'(WORD_MAX);
   // a warning, or outside the escape a slip, in a cycle decided UP asks for more current, in one
   // decided DOWN for less; in the escape the word also steps up, wrapping, on its ticks
-  wire signed [6:0] delta = (warn ? 7'sd1 : 7'sd0)
-                          + ((slip && !escape) ? 7'(SLIP_STEP) : 7'sd0);
+  wire signed [6:0] delta = (warn_k ? 7'sd1 : 7'sd0)
+                          + ((slip_k && !escape) ? 7'(SLIP_STEP) : 7'sd0);
   wire signed [6:0] word_s = $signed({2'b00, word});
   wire signed [6:0] word_t = up_k ? word_s + delta : word_s - delta;
   wire        over   = word_t > $signed({2'b00, word_max});
@@ -175,8 +185,9 @@ module ldo_ctrl #(
   wire       eslip_n  = (!escape || esc_tick) ? 1'b0 : (eslip | slip);
   wire [3:0] clean_n  = slip ? 4'd0 : ((clean == 4'd15) ? clean : clean + 4'd1);
   wire       carry_n  = norm & up_k & (over | carry_p);
-  wire [20:0] slow   = {word, hold, nslip, escape, ecount, eslip, clean, carry_p};
-  wire [20:0] slow_n = {word_n, hold_n, nslip_w, escape_n, ecount_n, eslip_n, clean_n, carry_n};
+  wire [21:0] slow   = {word, hold, nslip, escape, ecount, eslip, clean, carry_p, pair_p};
+  wire [21:0] slow_n = {word_n, hold_n, nslip_w, escape_n, ecount_n, eslip_n, clean_n, carry_n,
+                        rep_p};
 
   logic slow_clk;
   ldo_clkgate u_slow_gate (.clk(clk), .en(~rst_i_n | (slow_n != slow)), .gclk(slow_clk));
@@ -196,6 +207,7 @@ module ldo_ctrl #(
       eslip  <= 1'b0;
       clean  <= 4'd0;
       carry_p <= 1'b0;
+      pair_p <= 1'b0;
     end else begin
       hold   <= hold_n;
       nslip  <= nslip_w;
@@ -204,6 +216,7 @@ module ldo_ctrl #(
       eslip  <= eslip_n;
       clean  <= clean_n;
       carry_p <= carry_n;
+      pair_p <= rep_p;
     end
 
   always_comb

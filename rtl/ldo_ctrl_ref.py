@@ -39,6 +39,8 @@ class LdoCtrlRef:
         self.escape_steps = 0
         self.wraps = 0
         self.carries = 0
+        self.gated_warnings = 0        # warnings in the escape that did not count
+        self.pair_slips = 0            # slips two cycles after a repeat, which do not step
         self.word_changes = []         # (decision, word) since the last release
         self.escape_log = []           # (decision, 1 on / 0 off) since the last release
         self.decision = 0              # decisions applied since the last release
@@ -57,6 +59,7 @@ class LdoCtrlRef:
         self.clean = 0
         self.last = [1, 0]             # the two last decisions, older first
         self.carry_p = False           # a carry waiting for the next cycle decided DOWN
+        self.pair_p = False            # the decision two back repeated the one before it
 
     def in_reset(self):
         return self.sync[1] == 0
@@ -116,11 +119,20 @@ class LdoCtrlRef:
         self.hold = max(self.hold - 1, 0)
 
         # a repeat right after a toggle is a slip; a third equal decision is not
+        repeat_p = self.last[1] == self.last[0]
         slip = d == self.last[1] != self.last[0]
         self.last = [self.last[1], d]
         warn = bool(self.ev_q) and self.up2_q == d
         self.slips += slip
         self.warnings += warn
+
+        # in the escape a warning counts only when the two decisions before its cycle toggled;
+        # a slip two cycles after a repeat (0011, or 11100 after a run) does not step the word
+        warn_k = warn and not (self.escape and repeat_p)
+        slip_k = slip and not self.pair_p
+        self.pair_p = repeat_p
+        self.gated_warnings += warn and not warn_k
+        self.pair_slips += slip and not slip_k
 
         # slip window, and entry into the escape
         window = self.window + [slip]
@@ -140,7 +152,7 @@ class LdoCtrlRef:
             self.since_tick = []
 
         # the word steps away from a warning's side, and outside the escape toward a slip's side
-        delta = warn + (SLIP_STEP if slip and not self.escape else 0)
+        delta = warn_k + (SLIP_STEP if slip_k and not self.escape else 0)
         word_t = self.word + delta if d else self.word - delta
         word = min(max(word_t, 0), WORD_MAX)
         # outside the escape a word asked above its top trades 16 sixteenths for one unit of the

@@ -202,6 +202,19 @@ def main():
         g.ups(mode1(8, 0) + mode2(40, 2) + mode1(30))
         g.aim(m.wraps > wraps and not m.escape, "no wrap in the escape")
 
+        # a 1100 state whose period is the second evaluations' own, warned in its first DOWN
+        # cycle: in the escape those warnings come after a repeat, so the ticks step the word up
+        g.case("escape_1100_warned")
+        g.reset(30, 10)
+        gated = m.gated_warnings
+        seq = mode1(8) + mode2(40, 2) + mode1(16)
+        up2 = [1 - u for u in seq]
+        for k in range(8 + 2, 48, 4):
+            up2[k] = seq[k]
+        g.ups(seq, up2)
+        g.aim(m.word >= 16 and m.gated_warnings > gated and not m.escape,
+              "the escape did not step the word up through the warnings")
+
         g.case("keep_off")
         g.reset(30, 13, keep=0)
         seq = bursts(rng, 300)
@@ -293,12 +306,16 @@ def main():
         g.problems.append("the register did not reach both 0 and 64")
     if not {0, 1, 37, 64, 127} <= g.inits or not {0, 23, 24, 31} <= g.fine_inits:
         g.problems.append("not every INIT and FINE_INIT was loaded")
+    if m.gated_warnings < 10 or m.pair_slips < 50:
+        g.problems.append(f"{m.gated_warnings} warnings after a repeat in the escape, "
+                          f"{m.pair_slips} slips two cycles after a repeat")
     if m.escapes < 3 or m.escape_steps < 5 or g.mid_resets < 2:
         g.problems.append(f"{m.escapes} escapes, {m.escape_steps} escape steps, "
                           f"{g.mid_resets} resets with the word moved")
     if g.pulsed < 400:
         g.problems.append(f"{g.pulsed} cycles with UP2 pulses")
-    print(f"gen_vectors: {g.cycles} cycles, {m.slips} slips, {m.warnings} warnings, "
+    print(f"gen_vectors: {g.cycles} cycles, {m.slips} slips ({m.pair_slips} after a repeat), "
+          f"{m.warnings} warnings ({m.gated_warnings} after a repeat in the escape), "
           f"{m.escapes} escapes, {m.escape_steps} escape steps, {m.wraps} wraps, "
           f"{g.mid_resets} resets with the word moved, {g.pulsed} cycles with UP2 pulses")
     print(f"load_drop: first word change (decision, word) {drop[0]}, word {DROP_TARGET} or "
