@@ -1,6 +1,7 @@
 # keeper_study.tcl: the loop model's runs behind the keeper's choice (doc/design-notes.md).
-# Usage: tclsh model/keeper_study.tcl build/model/Vloop [hold|acquire|phase|all]
-# Each table counts the measured 64-cycle windows that hold a slip.
+# Usage: tclsh model/keeper_study.tcl build/model/Vloop [hold|phase|all]
+# Each table counts the measured 64-cycle windows that hold a slip. Acquisition from an empty word
+# and after load changes is model_acq's (model/acq.tcl), with the cells' current up to VIN.
 
 set bin [lindex $argv 0]
 set what [expr {[llength $argv] > 1 ? [lindex $argv 1] : "all"}]
@@ -84,32 +85,6 @@ proc hold {title over} {
     puts "$line  (total $tot/$n)"
 }
 
-# acquisition: FINE_INIT = 0, and load changes at cycle 150, judged after 500 cycles
-proc acquire {} {
-    global corners loads
-    foreach c [dict keys $corners] {
-        set w0 0; set steps 0
-        foreach il $loads {
-            lassign [preset $c $il] k w
-            foreach seed {1 2 3} {
-                set r [run $c [dict create iload $il init $k finit 0 seed $seed settle 500]]
-                if {[dict get $r slips] > 0} { incr w0 }
-            }
-        }
-        set line "  $c: from word 0 [format %d/12 $w0]"
-        foreach {a b} {2e-3 1e-4 1e-4 2e-3 1.2e-3 1.0e-3 1.0e-3 1.2e-3} {
-            lassign [preset $c $a] k w
-            set bad 0
-            foreach seed {1 2 3} {
-                set r [run $c [dict create iload $a iload2 $b tload2 150 init $k finit $w seed $seed settle 500]]
-                if {[dict get $r slips] > 0} { incr bad }
-            }
-            append line [format ", %g to %g mA %d/3" [expr {$a * 1e3}] [expr {$b * 1e3}] $bad]
-        }
-        puts $line
-    }
-}
-
 if {$what in {hold all}} {
     puts "holding (windows with a slip, of 72 a corner):"
     hold "  ideal comparator, no noise" {noise_mv 0 offset2_diff_mv 0 offset2_pull_mv 0}
@@ -124,8 +99,4 @@ if {$what in {phase all}} {
     foreach tph {3500 4500 5500 6500} {
         hold "  tph $tph ps" [dict create ev2_delay_ns [expr {$tph / 1000.0}]]
     }
-}
-if {$what in {acquire all}} {
-    puts "acquisition (windows with a slip after 500 cycles):"
-    acquire
 }
