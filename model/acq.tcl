@@ -1,6 +1,6 @@
 # model_acq: the loop model finding mode 1 from an empty register and word, and after load changes
 # Usage: tclsh model/acq.tcl               (a signoff command bench: block decks, then the model)
-#        tclsh model/acq.tcl --blocks DIR  (the parameters and tables of an earlier run in DIR)
+#        tclsh model/acq.tcl --blocks DIR CORNER  (the parameters and tables of an earlier run)
 
 package require Tcl 8.6
 source [file join [file dirname [info script]] params.tcl]
@@ -31,6 +31,11 @@ proc readFigures {path} {
         }
     }
     close $channel
+    foreach key {iu_ua beta_dyn cmp_delay_ns chf_pf} {
+        if {![dict exists $figures $key]} {
+            params::refuse "$path holds no $key"
+        }
+    }
     return $figures
 }
 
@@ -82,17 +87,16 @@ if {[catch {
         params::refuse "no model binary $model (make model)"
     }
     set started [clock milliseconds]
-    if {[llength $argv] == 2 && [lindex $argv 0] eq "--blocks"} {
-        set blocks [lindex $argv 1]
+    if {[llength $argv] == 3 && [lindex $argv 0] eq "--blocks"} {
+        lassign $argv - blocks corner
         set figures [readFigures [file join $blocks model_params.txt]]
-        set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "tt"}]
     } elseif {[llength $argv] == 0} {
         set blocks [params::env SIGNOFF_DIR]
         set corner [params::env SIGNOFF_CORNER]
         set figures [params::measure $blocks $root]
         params::writeFigures [file join $blocks model_params.txt] $figures
     } else {
-        params::refuse "usage: acq.tcl [--blocks DIR]"
+        params::refuse "usage: acq.tcl \[--blocks DIR CORNER\]"
     }
     if {![dict exists $noise $corner]} {
         params::refuse "no noise estimate for corner $corner"
