@@ -142,6 +142,20 @@ and its figures are in the design notes, **open** means it is listed in ``signof
        loads' schematics
      - ``signoff run`` on ``ldo_ffwd`` (``beta`` 2.0 on ``layout`` at the three corners,
        SIGNOFF PASS) and on ``ldo_cmp``, in place
+   * - R22
+     - mode 1 not regained after some load changes and from an empty word: in the model a
+       ``1100`` state in phase with the second evaluations held the escape for good (ss_hot
+       after a drop from 2 to 0.1 mA)
+     - high
+     - in the escape a warning counts only when the two decisions before it differ; a slip two
+       cycles after a repeat does not step the word
+     - project row ``acquisition`` (``model_acq``: 32 cases a corner from INIT = FINE_INIT = 0 and
+       after four load changes, four noise seeds, none slipping in the last 64 of 400 cycles) at
+       every corner, and logic bench case ``escape_1100_warned``, in place; the drop at ss_hot
+       (mode 1 from 89 cycles after the edge) and a start from INIT = FINE_INIT = 0 at ss_hot,
+       0.1 mA (from cycle 35) on transistors, no slip in the last 64 of 400, recorded; the keeper's
+       holding at ff_cold and light load under noise (a slip in about 300 cycles), open
+       (``noise_estimate``)
    * - R24
      - the register and the keeper's word load their reset values only on a clock edge, so with
        VIN up before CLK up to 64 units can start on
@@ -186,6 +200,14 @@ and its figures are in the design notes, **open** means it is listed in ``signof
      - ``.ci/run`` prints its cores, wall time and the core-minutes of each bench
        (``tools/ci_cost.tcl``), in place; the CI run of 4fcfde2 took 208.2 core-minutes against
        343.4 before, so the budget of 200 is still missed, open (``ci_time``)
+   * - R29
+     - the model's cells carried Iu + g (VREF - VOUT) at any VOUT, so its release climbed past VIN
+     - medium
+     - each cell's current against VOUT from the unit deck's sweep of the drain up to VIN at the
+       run's corner, read by the model beside its other parameters
+     - the model's 2 to 0.1 mA release at ff_cold against transistors (+406.3 against +407.4 mV,
+       back within 20 mV after 1.943 against 1.952 us), recorded; ``model_agree`` and
+       ``model_lco`` with the table at every corner, in place
    * - R30
      - the controller cannot meet its 50 uW: 44 flops clocked every cycle
      - medium

@@ -59,6 +59,7 @@ cell alone extracted, its loads from their netlists; 'schematic' every cell from
 | bias servo phase margin (deg) | ≥ 60 | 89.2 | 91.7 | 62.5 | schematic |
 | ripple, model against transistors (mV) | ≤ 3 | 0.37 | 0.55 | 1.42 | model, core extracted |
 | worst LCO mode, 20 µA to 2 mA | ≤ 1 (stretch) | 3.9 (missed) | 4.0 (missed) | 4.1 (missed) | model |
+| acquisition: cases slipping in the last 64 of 400 cycles, 32 a corner | 0 | 0 | 0 | 0 | model (`signoff sim`, not yet a CI run) |
 | controller bench failures | 0 | 0 | — | — | RTL |
 | unknown outputs after reset | 0 | 0 | — | — | RTL |
 | routing violations; setup slack (slow), hold slack (fast), 5 % derate (ns) | 0; ≥ 0; ≥ 0 | 0; 1.13; 0.10 | — | — | routed |
@@ -67,7 +68,8 @@ The controller's 330 µW (flow in the CI run of 4b4cb28, typical Liberty, activi
 gate-level run, 23 flops clocked a cycle) is 6.6 times the plan's 50 µW, so the macro's whole
 quiescent current is about 323 µA at tt, 1 mA (`signoff/pending`). Not covered by a row: a load release from 2
 to 0.1 mA lifts VOUT 407 mV above VREF for about 2 us at ff_cold, since the register sheds one unit
-a clock (`reg` variant, schematic, once outside CI; design notes). Below about 80 µA no mode-1
+a clock (`reg` variant, core extracted, once outside CI; the model, whose cells now lose their
+current as VOUT nears VIN, gives 406 mV; design notes). Below about 80 µA no mode-1
 cycle can supply the load, and the model shows modes of about 4 at 20 µA.
 
 The regulator benches bound ngspice's time step to 50 ps while a latch of the comparator decides
@@ -119,7 +121,7 @@ designing, one bench at one corner:
 | `spice/` | one leaf cell a file, the top level `cicldoripple.spice` and the controller's d_cosim wrapper `ldo_ctrl.spice` |
 | `rtl/` | the controller `ldo_ctrl.sv`, its clock gate, its d_cosim packing, its reference model |
 | `flow/` | the controller's stock-flow script, its constraints and its mode-1 power run |
-| `model/` | the real-number loop model `ldo_loop.sv` (around the controller's RTL), its per-corner parameters from block decks, the agreement and LCO-map benches, the keeper study |
+| `model/` | the real-number loop model `ldo_loop.sv` (around the controller's RTL), its per-corner parameters from block decks, the agreement, LCO-map and acquisition benches, the keeper study |
 | `layout/` | the Magic scripts of `ldo_cmp` and `ldo_ffwd` |
 | `benches/` | plain ngspice decks, one a bench (names fixed by the specification), and the regulator benches' step bound `latch_step.va` |
 | `tools/` | the limit-cycle mode counter `lco.tcl` (the `reg` bench's post script) and the agreement measure `agree.tcl` (product code), the plots, CI's cost per bench |

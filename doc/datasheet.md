@@ -123,6 +123,7 @@ parameters from that corner's block decks, and "RTL" or "routed" the controller'
 | ripple at 1 mA, model against transistors (mV) | ≤ 3 | 0.37 | 0.55 | 1.42 | model and core extracted |
 | the model's ripple / the transistors' (mV), slips 0 / 0 | — | 9.99 / 9.62 | 7.68 / 8.24 | 11.08 / 12.51 | model and core extracted |
 | worst LCO mode, 20 µA to 2 mA | ≤ 1 (stretch) | 3.94 (missed) | 4.00 (missed) | 4.14 (missed) | model |
+| acquisition: cases with a slip in the last 64 of 400 cycles, from INIT = FINE_INIT = 0 at four loads and after four load changes, 32 a corner | 0 | 0 | 0 | 0 | model (`signoff sim`, not yet a CI run) |
 | controller bench failures | 0 | 0 | — | — | RTL |
 | unknown outputs after reset | 0 | 0 | — | — | RTL |
 | routing violations | 0 | 0 | — | — | routed |
@@ -206,7 +207,7 @@ yet is listed in `signoff/pending`; for a user the items below matter most.
 |---|---|---|
 | controller power | 330 uW at 50 MHz against the plan's 50 uW | routed, mode-1 activity |
 | mode 1 below about 80 uA | mode 3.9 to 4.1 at 20 uA (stretch row) | model |
-| VOUT after a 2 → 0.1 mA release | 407 mV above VREF for about 2 us at ff_cold | schematic, once outside CI |
+| VOUT after a 2 → 0.1 mA release | 407 mV above VREF for about 2 us at ff_cold (the model: 406 mV, 1.94 us) | core extracted, once outside CI |
 | start-up overshoot | about 75 mV above VREF at tt (Figure 2) | core extracted |
 | reset with no clock | the register loads its reset value only on a clock edge, and the branch follows the comparator's latch through reset | RTL and schematic |
 | ripple stretch goal | 12.51 mV at ff_cold against 10 mV | core extracted |

@@ -31,9 +31,9 @@ the schematic.
 ## The loop model and the keeper
 
 The model (`model/ldo_loop.sv`) integrates the output bank (C_hf, R_z, C_main) in 50 ps steps
-around the controller's own RTL, with each cell's current Iu + gu (VREF - VOUT), the branch at its
-dynamic beta, the comparator's delay, noise, and the second evaluation's threshold. Figures in this
-section are from the model unless a bench is named.
+around the controller's own RTL, with each cell's current at VOUT from the unit's own sweep up to
+VIN (below), the branch at its dynamic beta, the comparator's delay, noise, and the second
+evaluation's threshold. Figures in this section are from the model unless a bench is named.
 
 - **The first cut's quarter keeper could not hold mode 1.** An earlier version of the model, built
   around the first cut's controller, gave 5 to 6 slips in 64 cycles at tt 0.1, 0.5 and 1 mA, none
@@ -66,34 +66,89 @@ The runs behind the choice are `make keeper-study` (`model/keeper_study.tcl`): e
 Iu and dI/dVOUT from `unit`, the comparator's delay and second-evaluation threshold from
 `cmp_offset`, and the clock buffer's second-evaluation time, all on the schematic. A window
 counts when it holds any slip; presets are the benches' own, off by -1, 0 and +1 sixteenth, with
-six noise seeds (0.25 mV rms, an estimate: ngspice's devices are silent in transient).
+six noise seeds (0.25 mV rms, an estimate: ngspice's devices are silent in transient). Its fixed
+parameters carry no sweep of the unit, so its cells follow Iu + gu (VREF - VOUT), which holds near
+VREF where these windows lie.
 
-`make keeper-study`, with the corner parameters of this commit, printed:
+`make keeper-study`, with the keeper of the acquisition fix below, printed:
 
 ```
 holding (windows with a slip, of 72 a corner):
   ideal comparator, no noise: tt 0/72 ss_hot 0/72 ff_cold 0/72  (total 0/216)
   noise 0.25 mV, no pull: tt 0/72 ss_hot 0/72 ff_cold 0/72  (total 0/216)
-  noise, dvos2 -0.85 mV: tt 1/72 ss_hot 3/72 ff_cold 17/72  (total 21/216)
-  noise, dvos2 +0.85 mV: tt 1/72 ss_hot 3/72 ff_cold 7/72  (total 11/216)
+  noise, dvos2 -0.85 mV: tt 8/72 ss_hot 0/72 ff_cold 15/72  (total 23/216)
+  noise, dvos2 +0.85 mV: tt 1/72 ss_hot 3/72 ff_cold 6/72  (total 10/216)
   as measured (cmp_offset): tt 0/72 ss_hot 0/72 ff_cold 0/72  (total 0/216)
-  as measured, pull 1.8 mV (no XA/XB precharge, no buffers): tt 0/72 ss_hot 0/72 ff_cold 1/72  (total 1/216)
+  as measured, pull 1.8 mV (no XA/XB precharge, no buffers): tt 1/72 ss_hot 0/72 ff_cold 3/72  (total 4/216)
 second evaluation's phase, as measured otherwise (windows with a slip):
   tph 3500 ps: tt 0/72 ss_hot 0/72 ff_cold 0/72  (total 0/216)
-  tph 4500 ps: tt 0/72 ss_hot 0/72 ff_cold 1/72  (total 1/216)
-  tph 5500 ps: tt 0/72 ss_hot 0/72 ff_cold 1/72  (total 1/216)
+  tph 4500 ps: tt 0/72 ss_hot 0/72 ff_cold 2/72  (total 2/216)
+  tph 5500 ps: tt 0/72 ss_hot 0/72 ff_cold 0/72  (total 0/216)
   tph 6500 ps: tt 0/72 ss_hot 0/72 ff_cold 1/72  (total 1/216)
-acquisition (windows with a slip after 500 cycles):
-  tt: from word 0 0/12, 2 to 0.1 mA 0/3, 0.1 to 2 mA 0/3, 1.2 to 1 mA 2/3, 1 to 1.2 mA 0/3
-  ss_hot: from word 0 2/12, 2 to 0.1 mA 3/3, 0.1 to 2 mA 0/3, 1.2 to 1 mA 0/3, 1 to 1.2 mA 0/3
-  ff_cold: from word 0 0/12, 2 to 0.1 mA 0/3, 0.1 to 2 mA 0/3, 1.2 to 1 mA 0/3, 1 to 1.2 mA 0/3
 ```
 
 The measured comparator holds every window. A systematic difference of 0.85 mV between the two
-evaluations would let 11 to 21 of 216 slip, mostly at ff_cold, where the units' output
-conductance absorbs almost nothing. From a word of 0 the keeper finds mode 1 within 500 cycles
-in 34 of 36 starts; after a drop from 2 to 0.1 mA at ss_hot it still slips in 3 of 3, which
-stays open (the transistor runs of both are listed in `signoff/pending`).
+evaluations would let 10 to 23 of 216 slip, mostly at ff_cold, where the units' output
+conductance absorbs almost nothing. The same model with the keeper before the acquisition fix
+printed 28 and 12 of 216 for the two differences (tt 1 and 2, ss_hot 3 and 3, ff_cold 24 and 7)
+and 3 for the 1.8 mV pull, so the fix moved the -0.85 mV case from ff_cold toward tt (8 of 72
+there against 1). The study's acquisition table (from a word of 0 and after load changes) is
+gone: it ran with the linear cell law, and acquisition is now the project row `acquisition`
+(`model_acq`, below). An earlier version of these notes said that its open cases were listed in
+`signoff/pending`; they never were.
+
+- **The model's cells never ran out of headroom** (design review R29; the model at ff_cold with
+  the block decks of a `model_lco` run, four noise seeds of 0.27 mV). Each cell carried
+  Iu + gu (VREF - VOUT), which with gu = 13.3 uS still gives 51 uA a unit at VOUT = VIN and
+  reaches zero only at 5.2 V. After a drop from 2 to 0.1 mA the model's VOUT rose 1.31 V above
+  VREF and was not back within 250 cycles, where the schematic had stopped at +407 mV. Fix: the
+  model's unit deck (`model/params.tcl`) sweeps the unit's drain from 0 V to 20 mV past VIN in
+  10 mV steps (at ff_cold 56.8 uA at 0.9 V, 50.6 uA at 1.1 V, 4.1 uA at 1.31 V, none at VIN),
+  and the model interpolates that table for every cell, scaled by the cell's ratio and the
+  branch by its dynamic beta. The table's slope at VREF is the measured dI/dVOUT, so the ripple
+  near VREF does not move much: `model_agree` at tt read model 9.35 against transistors 9.07 mV
+  before and 8.96 against 8.98 mV after, both with the acquisition fix below (every corner is in
+  the next section). The same drop, model against transistors (`reg` with the load stepped down in 20 ns after 150
+  cycles at 2 mA, comparator and branch extracted, once outside CI): peak +406.3 against
+  +407.4 mV, back within 20 mV of VREF 1.943 against 1.952 us after the edge, mode 1 from 111 to
+  177 cycles after it against 132, and no slip in the last 64 of 250 cycles in either.
+- **A start from 0 V drove the model's VOUT negative.** Cause: the model's load was an ideal
+  current at any VOUT. Fix: below VREF/2 the load falls in proportion to VOUT, as a real load
+  does; at VREF it is the same current as before. A load change now takes 20 ns, as in `step`.
+- **Mode 1 was not regained after some starts and load changes** (design review R22; `model_acq`'s
+  32 cases a corner with 12 noise seeds in place of its 4, each corner's block parameters, N =
+  400). With the keeper before this fix, 1, 1 and 6 of 96 cases slipped in their last 64 cycles
+  at tt, ss_hot and ff_cold, and three of them (ss_hot after the drop from 2 to 0.1 mA, ff_cold
+  from 0 at 0.5 and at 1 mA) sat in `1100` for good. The study's three ss_hot drops had ended in
+  the same state (`0110`, word 1). Cause: a mode-2 pattern of period four runs in phase with the
+  second evaluations, which come on two neighbouring cycles of four. When those fall on its second
+  UP and first DOWN cycle, the DOWN cycle warns (VOUT is still above VREF early in it) and steps
+  the word down once a period, which undoes the escape's one step up every four cycles, so the
+  escape never ends. Outside the escape the pattern's two slips step the word up and down again.
+  The light-load `100100` state, the first suspect, did not appear in the last 100 cycles of any
+  case. Fix (`rtl/ldo_ctrl.sv`): in the escape a warning counts only when the two decisions
+  before it differ, and a slip two cycles after a repeat (the second of `0011`, or the first
+  after a run) does not step the word, since it is the cycle coming back. With it 0, 0 and 4 of
+  96 cases slip. The four at ff_cold (from 0 at 0.1 mA twice, from 0 at 1 mA, 1.0 to 1.2 mA)
+  had found mode 1 and slipped once or twice much later, which is the keeper's holding under
+  noise there (the next entry), not a stuck state. Tried and not kept: the warning rule alone in
+  the escape (2, 1 and 7 of 96), the warning rule everywhere (0, 9 and 1: after a step from 0.1
+  to 2 mA at ss_hot the slip pairs then held the word four sixteenths high) and both rules with
+  the warning rule everywhere (0, 1 and 6). `model_acq` with its four seeds: 0 cases at every
+  corner, mode 1 at most 179, 208 and 313 cycles after the release or the change at tt, ss_hot
+  and ff_cold, in 54 to 70 s of one core a corner, most of it the block decks. The new
+  flag (the decision two cycles back repeated) sits in the keeper's gated slow state, so the
+  flow (`make flow` on this machine) still clocks 19 flops a cycle: 138 uW against 136, setup
+  slack 0.90 ns, hold 0.08 ns, no routing violation.
+- **At ff_cold and light load the keeper hunts about its balance.** From the benches' preset,
+  eight seeds of 850 cycles a load, the keeper with the fix slipped 7 times at tt, 0.1 mA, once
+  at ss_hot, 0.1 mA, and 20, 8 and 1 times at ff_cold, 0.1, 0.5 and 1 mA. Before the fix the
+  same runs slipped 7, 1 and 24, 136 and 4 times, with 11 at tt, 0.5 mA and 100 at tt, 2 mA,
+  since a slip could grow into a burst of `0011` or `000111` that lasted up to 220 cycles.
+  At ff_cold, 0.1 mA the mode-1 cycle needs a word between 4 and 5, the noise moves the warnings,
+  and the word swings from 3 to 7 and back over 30 to 40 cycles. A slip comes about once in 300
+  cycles, so a 64-cycle window there holds one about one time in five. `model_acq`'s four seeds
+  happen to miss it; twelve do not. Open (`noise_estimate`).
 
 ## The model's parameters and its agreement
 
@@ -127,6 +182,15 @@ transistor run a corner, windows starting anywhere from 32 to 150 cycles kept th
   model 15.01 mV against transistors 18.26 mV (3.25 mV, missed); at tt 12.98 against 11.67 mV
   (1.31 mV, met); ss_hot was not run. The catch is 0.25 mV past the limit, and ff_cold windows
   move by up to about 2 mV with the keeper's phase, so it is thin.
+
+- **The agreement at ff_cold fell to 2.24 mV with the cells' table and the acquisition fix**
+  (`model_agree` at the three corners, `signoff sim` outside CI: 0.02, 0.24 and 2.24 mV at tt,
+  ss_hot and ff_cold, against 0.37, 0.55 and 1.42 mV in the CI run of 4fcfde2). At ff_cold the
+  model slipped 8 times in its window (13.82 mV over 43 slip-free cycles, the transistors 11.58 mV
+  with none). Cause: at ff_cold, 1 mA the model's trajectory from the transistors' preset is
+  chaotic: with the linear law and either keeper, Iu moved by -0.01 to +0.02 uA gives 10.3 to
+  17.8 mV, and the table's own Iu differs from the operating point's by 0.003 uA. Not mended: the
+  row holds, with 0.76 mV to spare.
 
 `make lcomap` runs the model from 20 uA to 2 mA (40 loads, 250 cycles to settle and 64 measured)
 with each corner's parameters from a `model_lco` run. With beta = 2 and the keeper on, mode 1
@@ -451,6 +515,18 @@ runs of its netlist, all on this machine.
   20 mV 1.95 us after the edge. The keeper is not locked high: mode 1 returns 101 cycles after the
   drop and the last 64 cycles hold it without a slip (word 4-6, ripple 12.9 mV, mean +0.3 mV).
   Not mended: no row of the specification covers a load release; it is stated for the datasheet.
+- **On transistors the keeper regains mode 1 at ss_hot after the drop from 2 to 0.1 mA and
+  from an empty word at 0.1 mA** (design review R22; scratch copies of `reg` judged on the last
+  64 of the model's 400 cycles after the edge or the release, comparator and branch extracted,
+  the controller with the acquisition fix, once outside CI). After 150 cycles at 2 mA the drop
+  lifts VOUT 169.1 mV above VREF (VIN 1.08 V), and VOUT is back within 20 mV 1.31 us after the
+  edge. Mode 1 holds from 89 cycles after it, with no slip in the window (word 9). The model
+  gives +167.8 mV, 1.27 us and 93 to 130 cycles. From INIT = FINE_INIT = 0 at 0.1 mA, with VOUT
+  starting at VREF, mode 1 holds from cycle 35 with no slip in the window (word 9), and the
+  model from the same start gives 29 to 85 cycles. The same two runs with the controller before
+  the fix found mode 1 at 105 and 87 cycles. From the empty word that controller first ran
+  `0110` for about 60 cycles, the state that held the model's escape. At ff_cold the drop reads
+  the same with either controller (+407.4 mV, 1.952 us, mode 1 from 132 cycles).
 - **The 1 ns step cap leaves the cycle as it is at 20 ps** (design review R2; `reg` at ff_cold,
   1 mA, schematic, once outside CI). All 217 decisions were the same; in window cycles with equal
   keeper words each cycle's peak-to-peak agreed within 0.15 mV. The window's ripple read 11.58 mV
