@@ -129,6 +129,7 @@ parameters from that corner's block decks, and "RTL" or "routed" the controller'
 | ripple at 1 mA, model against transistors (mV) | ≤ 3 | 0.27 | 0.58 | 0.35 | model and core extracted |
 | the model's ripple / the transistors' (mV), slips 0 / 0 | — | 9.35 / 9.07 | 6.81 / 7.39 | 11.11 / 11.46 | model and core extracted |
 | worst LCO mode, 20 µA to 2 mA | ≤ 1 (stretch) | 3.94 (missed) | 3.94 (missed) | 4.20 (missed) | model |
+| acquisition: cases with a slip in the last 64 of 400 cycles, from INIT = FINE_INIT = 0 at four loads and after four load changes, 32 a corner | 0 (project row) | 0 | 0 | 0 | model (`signoff sim`, not yet a CI run) |
 | controller bench failures | 0 | 0 | — | — | RTL |
 | unknown outputs after reset | 0 | 0 | — | — | RTL |
 | routing violations | 0 | 0 | — | — | routed |
@@ -215,7 +216,7 @@ yet is listed in `signoff/pending`; for a user the items below matter most.
 |---|---|---|
 | controller power | 133 uW at 50 MHz against the plan's 50 uW | routed, mode-1 activity |
 | mode 1 below about 80 uA | mode 3.9 to 4.1 at 20 uA (stretch row) | model |
-| VOUT after a 2 → 0.1 mA release | 287, 169 and 408 mV above VREF at tt, ss_hot and ff_cold, back within 20 mV after 1.3 to 2.0 us (`release`, goal 100 mV and 1 us) | core extracted, `signoff sim` outside CI |
+| VOUT after a 2 → 0.1 mA release | 287, 169 and 408 mV above VREF at tt, ss_hot and ff_cold, back within 20 mV after 1.3 to 2.0 us (`release`, goals 100 mV and 1 us; the model gives 406 mV and 1.94 us at ff_cold) | core extracted, `signoff sim` outside CI |
 | start-up overshoot | about 92 mV above VREF at tt (Figure 2; `startup` prints `peak_mv`, goal 100 mV) | core extracted |
 | ripple stretch goal | 11.64 mV at ff_cold against 10 mV | core extracted |
 | the comparator's whole noise | input pair alone estimated, 0.27 to 0.32 mV rms | estimate |
