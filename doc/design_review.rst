@@ -220,10 +220,12 @@ and its figures are in the design notes, **open** means it is listed in ``signof
    * - R30
      - the controller cannot meet its 50 uW: 44 flops clocked every cycle
      - medium
-     - the keeper's slow state (word, hold-off, slip and escape counters, carry) behind its own
-       clock gate
-     - ``flow`` prints the flops clocked a cycle (23, from 44) and the power (330 uW, from 405)
-       from a mode-1 activity run, in place; over the plan, open (``ctrl_power``)
+     - the keeper's slow state (word, hold-off, slip and escape counters, carry) and the reset
+       synchroniser behind their own clock gates; UP kept to the register group at the edge and
+       to the keeper's acting cycles; the slip test on repeat flags captured on CLK falling; a
+       clock tree of the smallest buffers
+     - ``flow`` prints the flops clocked a cycle (19, from 44) and the power (133 uW in the CI run of e521c29, from
+       405) from a mode-1 activity run, in place; over the plan, open (``ctrl_power``)
    * - C1
      - keeper locked high after a drop from 2 mA to 0.1 mA
      - high
