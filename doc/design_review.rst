@@ -224,8 +224,9 @@ and its figures are in the design notes, **open** means it is listed in ``signof
        synchroniser behind their own clock gates; UP kept to the register group at the edge and
        to the keeper's acting cycles; the slip test on repeat flags captured on CLK falling; a
        clock tree of the smallest buffers
-     - ``flow`` prints the flops clocked a cycle (19, from 44) and the power (133 uW in the CI run of e521c29, from
-       405) from a mode-1 activity run, in place; over the plan, open (``ctrl_power``)
+     - ``flow`` prints the flops clocked a cycle (19, from 44) and the power (138 uW in the CI
+       run of 6cc2da5, from 405) from a mode-1 activity run, in place; over the plan, open
+       (``ctrl_power``)
    * - C1
      - keeper locked high after a drop from 2 mA to 0.1 mA
      - high

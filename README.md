@@ -36,59 +36,62 @@ comparator's threshold alone.
 
 ## Results
 
-Figures of `signoff run` in the CI run of commit e521c29, worst over each corner's runs; met
-unless marked (that run's only failure was the planted fault `unit_half_width_model`, no longer
-caught and now a listed miss in `signoff/pending`). 'Core extracted' means the comparator and the feed-forward branch simulated from
-their extracted layouts, the other analog cells (units, keeper cells, clock buffer, bias servo,
-bank) from their SPICE netlists, which is how every regulator bench now runs; 'layout' the drawn
-cell alone extracted, its loads from their netlists; 'schematic' every cell from its netlist;
-'model' the loop model with that corner's parameters from its block decks. The datasheet
-(`doc/datasheet.md`) gives the rest.
+Figures of `signoff run` in the CI run of commit 6cc2da5 on a clean clone (exit 0), worst over
+each corner's runs; met unless marked. The regulator's configuration ended SIGNOFF OPEN: every
+row passed, and its one open item is the planted fault `unit_half_width_model`, which the
+agreement row no longer catches (a listed miss in `signoff/pending`); `ldo_cmp` and `ldo_ffwd`
+ended SIGNOFF PASS. 'Core extracted' means the comparator and the feed-forward branch simulated
+from their extracted layouts, the other analog cells (units, keeper cells, clock buffer, bias
+servo, bank) from their SPICE netlists, which is how every regulator bench runs; 'layout' the
+drawn cell alone extracted, its loads from their netlists; 'schematic' every cell from its
+netlist; 'model' the loop model with that corner's parameters from its block decks. The
+datasheet (`doc/datasheet.md`) gives the rest.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
 | limit-cycle mode, 0.1 / 0.5 / 1 / 2 mA | ≤ 1 | 1 | 1 | 1 | core extracted |
-| ripple at 1 mA (mV) | ≤ 20 (stretch ≤ 10) | 9.0 | 7.6 | 11.6 (stretch missed) | core extracted |
-| mean VOUT − VREF, 4 loads × 5 mismatch samples (mV) | ±20 | -3.1 to 4.6 | -4.5 to 3.0 | -3.4 to 4.0 | core extracted |
-| VOUT − VREF at 1 mA (mV) | ±20 | -0.03 | -1.13 | 0.16 | core extracted |
-| ground current at 1 mA (µA); the controller beside it | ≤ 50 | 48.2; controller 133 µW (111 µA), whole ≈ 159 µA | — | — | core extracted; routed |
-| undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.9 | 23.4 | 23.3 | core extracted |
-| start-up after reset (µs) | ≤ 10 | 1.08 | 0.85 | 0.94 | core extracted |
+| ripple at 1 mA (mV) | ≤ 20 (stretch ≤ 10) | 9.0 | 7.6 | 11.4 (stretch missed) | core extracted |
+| mean VOUT − VREF, 4 loads × 5 mismatch samples (mV) | ±20 | -4.3 to 4.6 | -4.1 to 3.7 | -4.0 to 4.0 | core extracted |
+| VOUT − VREF at 1 mA (mV) | ±20 | -0.03 | -1.13 | 0.03 | core extracted |
+| ground current at 1 mA (µA); the controller beside it | ≤ 50 | 48.2; controller 138 µW (115 µA), whole ≈ 163 µA | — | — | core extracted; routed |
+| undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.8 | 23.4 | 22.3 | core extracted |
+| start-up after reset (µs) | ≤ 10 | 1.06 | 0.85 | 0.94 | core extracted |
+| VOUT's peak after start-up (mV) | ≤ 100 (stretch) | 92.5 | 33.4 | 116.9 (missed) | core extracted |
+| VOUT's peak after a 2 → 0.1 mA release (mV); back within 20 mV (µs) | ≤ 100; ≤ 1 (stretch) | 287; 1.64 (missed) | 169; 1.31 (missed) | 409; 1.99 (missed) | core extracted |
 | branch current in reset, clock held, UP = 1 (µA) | ≤ 1 (project row) | 0.00005 | 0.0003 | 0.00003 | core extracted |
 | comparator offset sigma, 30 samples (mV) | ≤ 3 | 2.01 | — | — | layout |
 | full scale at −20 / 85 °C (mA) | ≥ 2.5 | 3.41 to 3.48 | 3.20 to 3.21 | 3.59 to 3.64 | schematic |
 | feed-forward branch strength | 1.9 to 2.1 | 2.00 | 2.00 | 2.00 | layout |
 | bias servo phase margin (deg) | ≥ 60 | 89.2 | 91.7 | 62.5 | schematic |
-| ripple, model against transistors (mV) | ≤ 3 | 0.27 | 0.58 | 0.35 | model, core extracted |
-| worst LCO mode, 20 µA to 2 mA | ≤ 1 (stretch) | 3.9 (missed) | 3.9 (missed) | 4.2 (missed) | model |
-| acquisition: cases slipping in the last 64 of 400 cycles, 32 a corner | 0 (project row) | 0 | 0 | 0 | model (`signoff sim`, not yet a CI run) |
+| ripple, model against transistors (mV) | ≤ 3 | 0.02 | 0.24 | 2.24 | model, core extracted |
+| worst LCO mode, 20 µA to 2 mA | ≤ 1 (stretch) | 3.9 (missed) | 3.7 (missed) | 4.2 (missed) | model |
+| acquisition: cases slipping in the last 64 of 400 cycles, 32 a corner | 0 (project row) | 0 | 0 | 0 | model |
 | controller bench failures | 0 | 0 | — | — | RTL |
 | unknown outputs after reset | 0 | 0 | — | — | RTL |
-| routing violations; setup slack (slow), hold slack (fast), 5 % derate (ns) | 0; ≥ 0; ≥ 0 | 0; 0.92; 0.10 | — | — | routed |
+| routing violations; setup slack (slow), hold slack (fast), 5 % derate (ns) | 0; ≥ 0; ≥ 0 | 0; 0.90; 0.08 | — | — | routed |
 
 RST_N low turns every unit, keeper cell and the feed-forward branch off at once, with or without
-a clock (the register and the keeper's word clear asynchronously, each branch's driver is a NAND
-of UP and RST_N). The benches' controller is the RTL through `d_cosim`, its output bridges
+a clock (the register and the keeper's word clear asynchronously, and each branch's driver is a
+NAND of UP and RST_N). The benches' controller is the RTL through `d_cosim`, its output bridges
 switching each corner's flop delay plus the routed clock latency after the clock (0.59, 0.89 and
-1.36 ns at ff_cold, tt and ss_hot). The controller's 133 µW (flow in the CI run of e521c29, typical
-Liberty, activity of a mode-1 gate-level run, 19 flops clocked a cycle) is 2.7 times the plan's
-50 µW, so the macro's whole quiescent current is about 159 µA at tt, 1 mA (`signoff/pending`).
-A load release from 2 to 0.1 mA lifts VOUT to just below VIN (408 mV above VREF at ff_cold), since
-the register sheds one unit a clock (`release`, stretch rows with goals of 100 mV and 1 us; the
-model, whose cells lose their current as VOUT nears VIN, gives 406 mV; design notes). Below about 80 µA no mode-1 cycle can supply the load, and the model shows modes of
-about 4 at 20 µA.
+1.36 ns at ff_cold, tt and ss_hot). The controller's 138 µW (flow in the same CI run, typical
+Liberty, activity of a mode-1 gate-level run, 19 flops clocked a cycle) is 2.8 times the plan's
+50 µW, so the macro's whole quiescent current is about 163 µA at tt, 1 mA (`signoff/pending`).
+A load release from 2 to 0.1 mA lifts VOUT to just below VIN, since the register sheds one unit a
+clock; the model, whose cells lose their current as VOUT nears VIN, gives 406 mV at ff_cold
+against the transistors' 407 mV (design notes). Below about 80 µA no mode-1 cycle can supply the
+load, and the model shows modes of about 4 at 20 µA.
 
 The regulator benches bound ngspice's time step to 50 ps while a latch of the comparator decides
 (`benches/latch_step.va`, a Verilog-A element that draws no current, built by OpenVAF). Without
 it, a Newton attempt whose step spans a regeneration can diverge, since PSP through OSDI limits no
 voltage between iterations, and the run stops with "timestep too small" (design notes). With it
-none of the 84 regulator runs of that CI run stopped, at ngspice's own truncation tolerance. That
-CI run took 2036 s on 8 cores, 208.2 core-minutes against a budget of 200 (reg 49.7, mean 41.9,
-cmp_offset 43.1 in both configurations, startup 32.7, model_agree 19.5 with its fault, step 10.6,
-the rest 10.7), so the budget is still missed. The two later CI runs of the same decks (7c21754
-and 4b4cb28, both exit 0, SIGNOFF PASS, no stopped run) took 242.2 and 239.1 core-minutes: a run
-on this machine varies by about 15 %. What is not met or not built yet
-is listed in `signoff/pending`.
+none of the 84 counted regulator runs of that CI run stopped (nor did `release`'s 3), at ngspice's
+own truncation tolerance. That CI run took 2422 s on 8 cores, 256.9 core-minutes against a budget
+of 200 (reg 61.7, mean 50.2, cmp_offset 43.6 in both configurations, startup 38.4, model_agree
+22.6 with its fault, step 13.3, release 13.0, the rest 14.1), so the budget is missed. The same
+decks have cost 208 to 260 core-minutes from run to run on this machine. What is not met or not
+built yet is listed in `signoff/pending`.
 
 ## Using it
 

@@ -82,9 +82,10 @@ is a NAND of UP and RST_N, so a comparator latch that powers up with UP = 1 cann
 branch on (`reset_branch`: the branch's current in reset stays below 1 nA at every corner).
 After RST_N rises, the register climbs one unit a clock from INIT = 0 and the keeper holds off
 for its first cycles. Figure 2 shows a start from rest with VIN, VREF and CLK coming on at t = 0
-and RST_N released at 2 us. VOUT is 0.07 mV at the release. It overshoots by about 90 mV before
-it settles, because the register keeps climbing until VOUT plus the lead reaches VREF. No row
-covers the overshoot yet (see the open items below).
+and RST_N released at 2 us. VOUT is 0.07 mV at the release. It overshoots by 92.5 mV at tt
+(116.9 mV at ff_cold) before it settles, because the register keeps climbing until VOUT plus the
+lead reaches VREF. A stretch row sets a goal of 100 mV for the peak (see the open items
+below).
 
 ![Start-up from rest, tt](startup.png)
 
@@ -99,9 +100,10 @@ and the register then walks up one unit a clock.
 
 ## Results
 
-Every figure below comes from `signoff run` in the CI run of commit e521c29 on a clean clone,
-worst over each corner's runs, unless the row names another run. That run failed only on the
-planted fault `unit_half_width_model`, which the agreement row no longer catches (a listed miss in
+Every figure below comes from `signoff run` in the CI run of commit 6cc2da5 on a clean clone
+(exit 0), worst over each corner's runs, unless the row names another run. Every row passed; the
+regulator's configuration ended SIGNOFF OPEN on its one open item, the planted fault
+`unit_half_width_model`, which the agreement row no longer catches (a listed miss in
 `signoff/pending`). The source column says what
 was simulated: "core extracted" means the comparator and the feed-forward branch from their
 extracted layouts and the other analog cells from their SPICE netlists (every regulator bench
@@ -112,48 +114,52 @@ parameters from that corner's block decks, and "RTL" or "routed" the controller'
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
 | limit-cycle mode at 0.1, 0.5, 1 and 2 mA | ≤ 1 | 1 | 1 | 1 | core extracted |
-| ripple at 1 mA (mV pk-pk) | ≤ 20 (stretch ≤ 10) | 9.00 | 7.59 | 11.64 (stretch missed) | core extracted |
-| mean VOUT − VREF, 4 loads × 5 mismatch samples (mV) | ±20 | −3.07 to 4.60 | −4.52 to 3.05 | −3.35 to 4.05 | core extracted |
-| VOUT − VREF at 1 mA (mV) | ±20 | −0.03 | −1.13 | 0.16 | core extracted |
+| ripple at 1 mA (mV pk-pk) | ≤ 20 (stretch ≤ 10) | 8.99 | 7.59 | 11.44 (stretch missed) | core extracted |
+| mean VOUT − VREF, 4 loads × 5 mismatch samples (mV) | ±20 | −4.26 to 4.60 | −4.14 to 3.71 | −3.97 to 4.05 | core extracted |
+| VOUT − VREF at 1 mA (mV) | ±20 | −0.03 | −1.13 | 0.03 | core extracted |
 | ground current at 1 mA (µA) | ≤ 50 | 48.2 | — | — | core extracted |
-| undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.9 | 23.4 | 23.3 | core extracted |
-| start-up after reset, from rest (µs) | ≤ 10 | 1.08 | 0.85 | 0.94 | core extracted |
+| undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.8 | 23.4 | 22.3 | core extracted |
+| start-up after reset, from rest (µs) | ≤ 10 | 1.06 | 0.85 | 0.94 | core extracted |
+| VOUT's peak above VREF after start-up (mV) | ≤ 100 (stretch) | 92.5 | 33.4 | 116.9 (missed) | core extracted |
 | peak \|VOUT − VREF\| over the last 2 µs of start-up (mV) | — | 4.9 | 5.0 | 5.2 | core extracted |
 | VOUT at the release of RST_N, from rest (mV) | — | 0.07 | 0.09 | 0.06 | core extracted |
+| VOUT's peak above VREF after a 2 → 0.1 mA release in 20 ns (mV) | ≤ 100 (stretch) | 286.5 (missed) | 169.2 (missed) | 409.1 (missed) | core extracted |
+| the same release, back within 20 mV of VREF (µs) | ≤ 1 (stretch) | 1.64 (missed) | 1.31 (missed) | 1.99 (missed) | core extracted |
 | branch current in reset, clock held, UP = 1, no load and 0.1 mA (µA) | ≤ 1 (project row) | 0.00005 | 0.0003 | 0.00003 | core extracted |
 | comparator offset sigma, 30 samples (mV) | ≤ 3 | 2.01 | — | — | layout (`ldo_cmp`) |
 | the same, schematic comparator (mV) | — | 1.79 | — | — | schematic (CI run of b312fed) |
 | array full scale at −20 and 85 °C (mA) | ≥ 2.5 | 3.41 to 3.48 | 3.20 to 3.21 | 3.59 to 3.64 | schematic |
 | feed-forward branch over one unit (beta) | 1.9 to 2.1 | 2.00 | 2.00 | 2.00 | layout (`ldo_ffwd`) |
 | bias servo phase margin (deg) | ≥ 60 | 89.2 | 91.7 | 62.5 | schematic |
-| ripple at 1 mA, model against transistors (mV) | ≤ 3 | 0.27 | 0.58 | 0.35 | model and core extracted |
-| the model's ripple / the transistors' (mV), slips 0 / 0 | — | 9.35 / 9.07 | 6.81 / 7.39 | 11.11 / 11.46 | model and core extracted |
-| worst LCO mode, 20 µA to 2 mA | ≤ 1 (stretch) | 3.94 (missed) | 3.94 (missed) | 4.20 (missed) | model |
-| acquisition: cases with a slip in the last 64 of 400 cycles, from INIT = FINE_INIT = 0 at four loads and after four load changes, 32 a corner | 0 (project row) | 0 | 0 | 0 | model (`signoff sim`, not yet a CI run) |
+| ripple at 1 mA, model against transistors (mV) | ≤ 3 | 0.02 | 0.24 | 2.24 | model and core extracted |
+| the model's ripple / the transistors' (mV), slips (model / transistors) | — | 8.96 / 8.98, 0 / 0 | 7.24 / 7.48, 0 / 0 | 13.82 / 11.58, 8 / 0 | model and core extracted |
+| worst LCO mode, 20 µA to 2 mA | ≤ 1 (stretch) | 3.94 (missed) | 3.71 (missed) | 4.20 (missed) | model |
+| acquisition: cases with a slip in the last 64 of 400 cycles, from INIT = FINE_INIT = 0 at four loads and after four load changes, 32 a corner | 0 (project row) | 0 | 0 | 0 | model |
 | controller bench failures | 0 | 0 | — | — | RTL |
 | unknown outputs after reset | 0 | 0 | — | — | RTL |
 | routing violations | 0 | 0 | — | — | routed |
-| setup slack, slow Liberty, 5 % derate (ns) | ≥ 0 | 0.92 | — | — | routed |
-| hold slack, fast Liberty, 5 % derate (ns) | ≥ 0 | 0.10 | — | — | routed |
+| setup slack, slow Liberty, 5 % derate (ns) | ≥ 0 | 0.90 | — | — | routed |
+| hold slack, fast Liberty, 5 % derate (ns) | ≥ 0 | 0.08 | — | — | routed |
 
 The controller is routed once, by the kit's stock OpenROAD flow at 50 MHz with the slow and fast
 Liberty corners and a 5 % derate (`flow`), and its slacks stand in the tt column. It takes
-11,402 um2 in 875 cells (98 flops, 10 `sg13g2_lgcp_1` clock gates). UP is constrained as an
+11,570 um2 in 896 cells (99 flops, 10 `sg13g2_lgcp_1` clock gates). UP is constrained as an
 input 0.5 to 2.5 ns after CLK, the comparator's measured delay range. In every regulator bench
 the controller's bridges switch the flops' clock-to-output delay (`dfrbp_1` at 23 fF: 170, 250
 and 390 ps at the fast, typical and slow Liberty) after the routed clock latency to the latest
-flop (370, 590 and 920 ps), taken at the Liberty corner of the run's VIN. From CLK to a unit's
+flop (370, 590 and 920 ps from the flow on d857145; 360, 580 and 890 ps in the CI run), taken at
+the Liberty corner of the run's VIN. From CLK to a unit's
 enable that is 590, 890 and 1360 ps at ff_cold, tt and ss_hot (`ctrl_smoke`).
 
 ## Quiescent current
 
 The ground current row counts the analog blocks only, as the specification defines it: 48.2 uA
 at tt and 1 mA (`reg`, core extracted). The controller draws no current in those benches, because
-it runs as RTL through `d_cosim`. Its own power comes from the flow: 133 uW at 50 MHz at the
+it runs as RTL through `d_cosim`. Its own power comes from the flow: 138 uW at 50 MHz at the
 typical Liberty, with the switching activity of a 200-cycle mode-1 gate-level run of the routed
-netlist (flops 68 uW, logic 30 uW, clock tree 35 uW; 19 flops clocked every cycle, in the CI run
-of e521c29). That is 111 uA from 1.2 V, so the
-macro's whole quiescent current at tt and 1 mA is about 159 uA. The plan allows 50 uW for the
+netlist (flops 70 uW, logic 32 uW, clock tree 36 uW; 19 flops clocked every cycle, in the CI run
+of 6cc2da5). That is 115 uA from 1.2 V, so the macro's whole quiescent current at tt and 1 mA is
+about 163 uA. The plan allows 50 uW for the
 controller, so this stays an open item (`ctrl_power` in `signoff/pending`). The register's
 groups, the keeper's slow state and the reset synchroniser are clock-gated, UP reaches only the
 register group at the thermometer's edge and the keeper only in a cycle where it acts, and the
@@ -214,10 +220,10 @@ yet is listed in `signoff/pending`; for a user the items below matter most.
 
 | item | best figure | source |
 |---|---|---|
-| controller power | 133 uW at 50 MHz against the plan's 50 uW | routed, mode-1 activity |
+| controller power | 138 uW at 50 MHz against the plan's 50 uW | routed, mode-1 activity |
 | mode 1 below about 80 uA | mode 3.9 to 4.1 at 20 uA (stretch row) | model |
-| VOUT after a 2 → 0.1 mA release | 287, 169 and 408 mV above VREF at tt, ss_hot and ff_cold, back within 20 mV after 1.3 to 2.0 us (`release`, goals 100 mV and 1 us; the model gives 406 mV and 1.94 us at ff_cold) | core extracted, `signoff sim` outside CI |
-| start-up overshoot | about 92 mV above VREF at tt (Figure 2; `startup` prints `peak_mv`, goal 100 mV) | core extracted |
-| ripple stretch goal | 11.64 mV at ff_cold against 10 mV | core extracted |
+| VOUT after a 2 → 0.1 mA release | 287, 169 and 409 mV above VREF at tt, ss_hot and ff_cold, back within 20 mV after 1.3 to 2.0 us (`release`, goals 100 mV and 1 us; the model gives 406 mV and 1.94 us at ff_cold) | core extracted |
+| start-up overshoot | 92.5, 33.4 and 116.9 mV above VREF at tt, ss_hot and ff_cold (Figure 2; goal 100 mV) | core extracted |
+| ripple stretch goal | 11.44 mV at ff_cold against 10 mV | core extracted |
 | the comparator's whole noise | input pair alone estimated, 0.27 to 0.32 mV rms | estimate |
 

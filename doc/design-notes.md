@@ -271,7 +271,9 @@ runs of its netlist, all on this machine.
   register, the arithmetic that follows UP, and the tree. Still 6.6 times the plan's 50 uW
   (`ctrl_power`).
 - **A third attempt brought the controller to 136 uW, still 2.7 times the plan's 50 uW** (`flow`
-  on this machine at commit ec75286, the same mode-1 run and reading, not yet in CI). Per
+  on this machine at commit ec75286, the same mode-1 run and reading; 133 uW with the
+  asynchronous reset in the CI run of e521c29 and 138 uW with the acquisition fix's flop in that
+  of 6cc2da5). Per
   instance, the 330 uW went to the tree's 41 `buf_8` cells (83 uW), the 23 flops clocked a cycle
   (86 uW), and UP's toggle each cycle through 16 placement buffers (28 uW) into 111 loads, the
   register's next-state muxes and the keeper's arithmetic. Fix: UP reaches only the register
