@@ -191,6 +191,16 @@ transistor run a corner, windows starting anywhere from 32 to 150 cycles kept th
   chaotic: with the linear law and either keeper, Iu moved by -0.01 to +0.02 uA gives 10.3 to
   17.8 mV, and the table's own Iu differs from the operating point's by 0.003 uA. Not mended: the
   row holds, with 0.76 mV to spare.
+- **The half-width unit's model fault is no longer caught** (`signoff run` in the CI runs of
+  e521c29 and 6cc2da5). Under the patch `model_agree` read 1.82, 0.65 and 2.55 mV at tt, ss_hot
+  and ff_cold in the later run (model 13.59, 8.61, 17.11 mV against transistors 11.77, 9.26,
+  14.56), under the 3 mV that would fail the row, where the CI run of 4fcfde2 read 6.23 mV at
+  ff_cold. Cause: the model takes the patched unit's current from its own block deck, so the
+  fault moves both sides together, and the disagreement that used to catch it is gone since the
+  work between those runs (the flops' delays on the bridges, the branch's reset, the controller's
+  rework, the cells' table); which change closed it was not run apart. Not mended: the fault stays
+  in as a listed miss in `signoff/pending`; its twin `unit_half_width` is still caught by
+  `array_fullscale`.
 
 `make lcomap` runs the model from 20 uA to 2 mA (40 loads, 250 cycles to settle and 64 measured)
 with each corner's parameters from a `model_lco` run. With beta = 2 and the keeper on, mode 1
