@@ -22,23 +22,6 @@ set seeds {1 2 3 4}
 # measures it here.
 set noise {tt 0.29 ss_hot 0.32 ff_cold 0.27}
 
-proc readFigures {path} {
-    set figures [dict create]
-    set channel [open $path r]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> key value]} {
-            dict set figures $key $value
-        }
-    }
-    close $channel
-    foreach key {iu_ua beta_dyn cmp_delay_ns chf_pf} {
-        if {![dict exists $figures $key]} {
-            params::refuse "$path holds no $key"
-        }
-    }
-    return $figures
-}
-
 proc figure {text name} {
     if {![regexp -line "^$name = (\\S+)\\s*\$" $text -> value] || ![string is double -strict $value]} {
         params::refuse "the model printed no $name"
@@ -89,7 +72,7 @@ if {[catch {
     set started [clock milliseconds]
     if {[llength $argv] == 3 && [lindex $argv 0] eq "--blocks"} {
         lassign $argv - blocks corner
-        set figures [readFigures [file join $blocks model_params.txt]]
+        set figures [params::readFigures [file join $blocks model_params.txt]]
     } elseif {[llength $argv] == 0} {
         set blocks [params::env SIGNOFF_DIR]
         set corner [params::env SIGNOFF_CORNER]

@@ -22,23 +22,6 @@ proc loads {count} {
     return $result
 }
 
-proc readFigures {path} {
-    set figures [dict create]
-    set channel [open $path r]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> key value]} {
-            dict set figures $key $value
-        }
-    }
-    close $channel
-    foreach key {iu_ua beta_dyn cmp_delay_ns chf_pf} {
-        if {![dict exists $figures $key]} {
-            params::refuse "$path holds no $key"
-        }
-    }
-    return $figures
-}
-
 # One model run: the branch scaled to beta units at the measured dynamic loss, the counter's
 # figures on the model's own trace; blocks holds the block decks' tables
 proc mode {figures blocks iload beta keep dir} {
@@ -97,7 +80,7 @@ proc map {out corners} {
     puts $csv "corner,beta,keep,iload_a,lco_mode,lco_slips,init,keeper_word"
     set table {}
     foreach {corner path} $corners {
-        set figures [readFigures $path]
+        set figures [params::readFigures $path]
         set blocks [file dirname $path]
         foreach beta {0 1 2} {
             foreach keep {1 0} {

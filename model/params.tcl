@@ -481,6 +481,24 @@ proc params::writeFigures {path figures} {
     close $channel
 }
 
+# the parameters that writeFigures left, refusing a file without the model's main ones
+proc params::readFigures {path} {
+    set figures [dict create]
+    set channel [open $path r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    close $channel
+    foreach key {iu_ua beta_dyn cmp_delay_ns chf_pf} {
+        if {![dict exists $figures $key]} {
+            params::refuse "$path holds no $key"
+        }
+    }
+    return $figures
+}
+
 # run as a command bench: the parameters alone, printed and kept in model_params.txt
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
