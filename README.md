@@ -74,7 +74,7 @@ RST_N low turns every unit, keeper cell and the feed-forward branch off at once,
 a clock (the register and the keeper's word clear asynchronously, and each branch's driver is a
 NAND of UP and RST_N). The benches' controller is the RTL through `d_cosim`, its output bridges
 switching each corner's flop delay plus the routed clock latency after the clock (0.59, 0.89 and
-1.36 ns at ff_cold, tt and ss_hot). The controller's 138 µW (flow in the same CI run, typical
+1.36 ns at ff_cold, tt and ss_hot; `ctrl_smoke`, `signoff sim` at d857145). The controller's 138 µW (flow in the same CI run, typical
 Liberty, activity of a mode-1 gate-level run, 19 flops clocked a cycle) is 2.8 times the plan's
 50 µW, so the macro's whole quiescent current is about 163 µA at tt, 1 mA (`signoff/pending`).
 A load release from 2 to 0.1 mA lifts VOUT to just below VIN, since the register sheds one unit a

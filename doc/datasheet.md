@@ -79,7 +79,8 @@ core extracted).*
 While RST_N is low, the register and the keeper's word are cleared and each branch's driver
 holds its unit off, whether the clock runs or not, so VOUT starts from zero. The branch's driver
 is a NAND of UP and RST_N, so a comparator latch that powers up with UP = 1 cannot turn the
-branch on (`reset_branch`: the branch's current in reset stays below 1 nA at every corner).
+branch on (`reset_branch`, core extracted, CI run of 6cc2da5: the branch's current in reset
+stays below 1 nA at every corner).
 After RST_N rises, the register climbs one unit a clock from INIT = 0 and the keeper holds off
 for its first cycles. Figure 2 shows a start from rest with VIN, VREF and CLK coming on at t = 0
 and RST_N released at 2 us. VOUT is 0.07 mV at the release. It overshoots by 92.5 mV at tt
@@ -149,7 +150,8 @@ the controller's bridges switch the flops' clock-to-output delay (`dfrbp_1` at 2
 and 390 ps at the fast, typical and slow Liberty) after the routed clock latency to the latest
 flop (370, 590 and 920 ps from the flow on d857145; 360, 580 and 890 ps in the CI run), taken at
 the Liberty corner of the run's VIN. From CLK to a unit's
-enable that is 590, 890 and 1360 ps at ff_cold, tt and ss_hot (`ctrl_smoke`).
+enable that is 590, 890 and 1360 ps at ff_cold, tt and ss_hot (`ctrl_smoke`, `signoff sim` at
+d857145 outside CI).
 
 ## Quiescent current
 
