@@ -1,4 +1,5 @@
-# model_acq: the loop model finding mode 1 from an empty register and word, and after load changes
+# model_acq: the loop model finding mode 1 from an empty register and word, after load changes,
+# and at loads just below a unit step
 # Usage: tclsh model/acq.tcl               (a signoff command bench: block decks, then the model)
 #        tclsh model/acq.tcl --blocks DIR CORNER  (the parameters and tables of an earlier run)
 
@@ -16,6 +17,15 @@ set before 150
 set loads {1e-4 5e-4 1e-3 2e-3}
 set changes {2e-3 1e-4 1e-4 2e-3 1.0e-3 1.2e-3 1.2e-3 1.0e-3}
 set seeds {1 2 3 4}
+
+# Loads a few uA below a unit step, where a mode-1 cycle of register k and an empty word supplies
+# (k + 1/2 + beta/2) Iu: a slow decrease from a quarter unit above the step, a start from INIT =
+# FINE_INIT = 0, and a preset of register k with the word at 0
+set edgeSteps {1 10 19 33}
+set edgeBelow {1.5 3 4.5}
+set edgeSeeds {1 2}
+# the decrease's length (ns)
+set edgeRamp 2000
 
 # The comparator's input noise (rms) by corner: the cmp_noise bench's estimate from the input
 # pair's thermal noise (schematic). ngspice's devices are silent in a transient, so no block deck
@@ -65,6 +75,49 @@ proc cases {figures blocks noiseMv} {
     return $rows
 }
 
+proc edgeCases {figures blocks noiseMv} {
+    global edgeSteps edgeBelow edgeSeeds edgeRamp before
+    set iu [dict get $figures iu_ua]
+    set rows {}
+    foreach k $edgeSteps {
+        set step [expr {($k + 0.5 + [dict get $figures beta_dyn] / 2.0) * $iu}]
+        foreach below $edgeBelow {
+            set iload [expr {($step - $below) * 1e-6}]
+            set name [format "%.4f mA" [expr {$iload * 1e3}]]
+            foreach seed $edgeSeeds {
+                set common [dict create seed $seed noise_mv $noiseMv]
+                set over [dict merge $common [dict create iload [expr {($step + $iu / 4.0) * 1e-6}] \
+                    iload2 $iload tload2 $before tedge $edgeRamp]]
+                lappend rows [list "decrease to $name" $seed {*}[run $figures $blocks $over $before]]
+                set over [dict merge $common [dict create iload $iload init 0 finit 0 vout0 0]]
+                lappend rows [list "from 0, $name" $seed {*}[run $figures $blocks $over 0]]
+                set over [dict merge $common [dict create iload $iload init $k finit 0]]
+                lappend rows [list "k = $k, 0, $name" $seed {*}[run $figures $blocks $over 0]]
+            }
+        }
+    }
+    return $rows
+}
+
+# each case's line, then the count of cases with a slip in the window and the latest cycle from
+# which mode 1 held
+proc report {rows prefix} {
+    global window
+    set slipping 0
+    set worst 0
+    foreach row $rows {
+        lassign $row name seed slips found
+        if {$slips > 0} {
+            incr slipping
+        }
+        set worst [expr {max($worst, $found)}]
+        puts [format "case %-26s seed %d: %2d slips in the last %d, mode 1 from cycle %d" \
+            $name $seed $slips $window $found]
+    }
+    return [list ${prefix}cases [llength $rows] ${prefix}slipping_cases $slipping \
+        ${prefix}worst_mode1_cycles $worst]
+}
+
 if {[catch {
     if {![file executable $model]} {
         params::refuse "no model binary $model (make model)"
@@ -85,28 +138,18 @@ if {[catch {
         params::refuse "no noise estimate for corner $corner"
     }
     set blockSeconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set rows [cases $figures $blocks [dict get $noise $corner]]
+    set counts [report [cases $figures $blocks [dict get $noise $corner]] ""]
+    lappend counts {*}[report [edgeCases $figures $blocks [dict get $noise $corner]] edge_]
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
 
-    set slipping 0
-    set worst 0
-    foreach row $rows {
-        lassign $row name seed slips found
-        if {$slips > 0} {
-            incr slipping
-        }
-        set worst [expr {max($worst, $found)}]
-        puts [format "case %-16s seed %d: %2d slips in the last %d, mode 1 from cycle %d" \
-            $name $seed $slips $window $found]
-    }
     dict for {key value} $figures {
         puts "$key = $value"
     }
     puts "noise_mv = [dict get $noise $corner]"
     puts "cycles = $cycles"
-    puts "cases = [llength $rows]"
-    puts "slipping_cases = $slipping"
-    puts "worst_mode1_cycles = $worst"
+    foreach {key value} $counts {
+        puts "$key = $value"
+    }
     puts [format "block_seconds = %.1f" $blockSeconds]
     puts [format "wall_seconds = %.1f" $wall]
 } message]} {

@@ -53,7 +53,8 @@ module ldo_loop #(
   // ---- run ----
   real    iload   = 1e-3;
   real    iload2  = -1.0; // load after tload2 (negative: no change)
-  integer tload2  = 0;    // cycle of the load change, which starts a 20 ns edge at its rising edge
+  integer tload2  = 0;    // cycle of the load change, which starts its edge at its rising edge
+  real    tedge   = 20.0; // the load change's edge (ns)
   real    vout0   = -1.0; // VOUT and the bank at the start (negative: VREF)
   integer settle  = 96;   // cycles after reset release before the window
   integer window  = 64;   // measured cycles
@@ -68,7 +69,6 @@ module ldo_loop #(
 
   localparam real T  = 20000.0;  // clock period (ps)
   localparam real DT = 50.0;     // integration step (ps)
-  localparam real TEDGE = 20000.0;  // load change's edge (ps)
   localparam real BAND = 0.02;      // VOUT's band about VREF for the recovery time (V)
 
   // ---- controller ----
@@ -155,14 +155,15 @@ module ldo_loop #(
     return iv_i[k] + (f - k) * (iv_i[k+1] - iv_i[k]);
   endfunction
 
-  // ---- the load: iload, then toward iload2 over TEDGE from t_change; below VREF/2 it falls in
+  // ---- the load: iload, then toward iload2 over tedge from t_change; below VREF/2 it falls in
   // ---- proportion to VOUT, as a real load does, so that a start from 0 V stays above 0 V ----
   real t_change = -1.0;
 
   function automatic real load_i(real t, real v);
     automatic real i = iload;
     if (t_change >= 0.0 && t >= t_change)
-      i = (t >= t_change + TEDGE) ? iload2 : iload + (iload2 - iload) * (t - t_change) / TEDGE;
+      i = (t >= t_change + tedge * 1e3) ? iload2
+                                         : iload + (iload2 - iload) * (t - t_change) / (tedge * 1e3);
     if (v < vref / 2.0) i = (v > 0.0) ? i * v / (vref / 2.0) : 0.0;
     return i;
   endfunction
@@ -290,6 +291,7 @@ module ldo_loop #(
     void'($value$plusargs("iload=%f", iload));
     void'($value$plusargs("iload2=%f", iload2));
     void'($value$plusargs("tload2=%d", tload2));
+    void'($value$plusargs("tedge=%f", tedge));
     void'($value$plusargs("settle=%d", settle));
     void'($value$plusargs("window=%d", window));
     void'($value$plusargs("init=%d", init));
