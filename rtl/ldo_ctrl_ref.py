@@ -39,6 +39,10 @@ class LdoCtrlRef:
         self.escape_steps = 0
         self.wraps = 0
         self.carries = 0
+        self.borrows = 0
+        self.dropped_borrows = 0       # borrows asked whose next cycle could not take them
+        self.run_unders = 0            # words asked below 0 in a run, which ask no borrow
+        self.escape_unders = 0         # the same in the escape
         self.gated_warnings = 0        # warnings in the escape that did not count
         self.pair_slips = 0            # slips two cycles after a repeat, which do not step
         self.word_changes = []         # (decision, word) since the last release
@@ -59,6 +63,7 @@ class LdoCtrlRef:
         self.clean = 0
         self.last = [1, 0]             # the two last decisions, older first
         self.carry_p = False           # a carry waiting for the next cycle decided DOWN
+        self.borrow_p = False          # a borrow asked in the last cycle
         self.pair_p = False            # the decision two back repeated the one before it
 
     def in_reset(self):
@@ -163,6 +168,17 @@ class LdoCtrlRef:
             word -= 16
             self.carries += 1
         self.carry_p = norm and d and (word_t > WORD_MAX or self.carry_p)
+        # outside the escape a word asked below 0 outside a run borrows 16 sixteenths from the
+        # register on the next cycle, if that one is decided UP with a unit on; the register holds
+        borrow_now = norm and self.borrow_p and d and self.count > 0 and word <= 7
+        if borrow_now:
+            word += 16
+            self.borrows += 1
+        self.dropped_borrows += self.borrow_p and not borrow_now
+        under = word_t < 0
+        self.borrow_p = norm and not d and under and not repeat_p
+        self.run_unders += norm and under and repeat_p
+        self.escape_unders += active and self.escape and under
         if step:
             word = 0 if word == WORD_MAX else word + 1
         if active:
@@ -181,7 +197,7 @@ class LdoCtrlRef:
         self.escape = escape
         self.window = window
         self.clean = 0 if slip else min(self.clean + 1, 15)
-        return carry_now
+        return carry_now or borrow_now
 
     # outputs
     def therm(self):

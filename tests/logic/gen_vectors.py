@@ -120,6 +120,28 @@ def second(rng, seq):
     return out
 
 
+def floor_walk(g, rng, cycles):
+    """Mode 1 warned in its DOWN cycles, so the word falls to 0 and borrows; near 0 a slip
+    followed by UP or by DOWN, or a run of DOWNs. Runs of UP keep units on."""
+    m = g.model
+    start = len(g.case_words)
+    while len(g.case_words) - start < cycles:
+        seq = mode1(rng.randint(2, 8), 1 - g.up)
+        if seq[-1]:
+            seq.append(0)
+        if m.count < 8:
+            seq += [1] * rng.randint(3, 10)
+        elif m.word < 2:
+            kind = rng.random()
+            if kind < 0.3:
+                seq += [0, 1]
+            elif kind < 0.6:
+                seq += [0, 0, 1]
+            else:
+                seq += [0] * rng.randint(4, 10) + [1]
+        g.ups(seq, [0] * len(seq))
+
+
 def load_drop(g, cycles):
     """Closes an ideal loop around the model after the load falls to DROP_LOAD."""
     m = g.model
@@ -180,10 +202,45 @@ def main():
         g.aim(m.escapes == escapes + 1 and m.escape_exits == exits + 1 and not m.escape,
               "the escape was not entered and left")
 
+        # at 0 units the register cannot hold one lower, so the word holds at 0
         g.case("word_floor")
-        g.reset(30, 2)
+        g.reset(0, 2)
+        dropped = m.dropped_borrows
         g.ups(mode1(60), [0] * 60)
-        g.aim(g.case_words[-30:] == [0] * 30, "the word did not hold at 0")
+        g.aim(g.case_words[-30:] == [0] * 30 and m.dropped_borrows > dropped,
+              "the word did not hold at 0")
+        # below 0, outside a run, the word borrows 16 sixteenths from the register on the next
+        # cycle if it is decided UP with a unit on, where the register holds
+        g.case("word_borrow")
+        g.reset(30, 2)
+        borrows = m.borrows
+        counts = []
+        for k in range(160):
+            g.cycle(up=mode1(1, k)[0], up2=0)
+            counts.append(m.count)
+        g.aim(m.borrows > borrows and min(g.case_words) == 0 and max(g.case_words) >= 16,
+              "the word did not borrow at 0")
+        g.aim(max(counts[-20:]) < 30, "the register did not step down through the borrows")
+        g.case("borrow_walk")
+        g.reset(12, 4)
+        borrows, dropped, unders = m.borrows, m.dropped_borrows, m.run_unders
+        floor_walk(g, rng, 2000)
+        g.aim(m.borrows >= borrows + 10 and m.dropped_borrows >= dropped + 10
+              and m.run_unders >= unders + 10, "too few borrows, dropped borrows or runs at 0")
+        # d14 warns the word down to 0; the slip of d15 asks a borrow and starts the escape, so
+        # the borrow is dropped; d19 and d23 warn below 0 in the escape, d23 in its last cycle,
+        # and the UP of d24 takes no borrow
+        g.case("borrow_escape")
+        g.reset(30, 0)
+        borrows, dropped, unders = m.borrows, m.dropped_borrows, m.escape_unders
+        seq = mode1(7) + [0, 1, 1, 0, 0, 1, 0, 0] + mode1(13)
+        up2 = [1 - u for u in seq]
+        for d in (14, 19, 23):
+            up2[d - 1] = seq[d - 1]
+        g.ups(seq, up2)
+        g.aim(m.borrows == borrows and m.dropped_borrows == dropped + 1
+              and m.escape_unders == unders + 2 and m.escape_log == [(15, 1), (23, 0)],
+              "a borrow in or at the escape")
         # above its top the word carries 16 sixteenths into the register on the next cycle
         # decided DOWN, where the register holds
         g.case("word_carry")
@@ -312,11 +369,16 @@ def main():
     if m.escapes < 3 or m.escape_steps < 5 or g.mid_resets < 2:
         g.problems.append(f"{m.escapes} escapes, {m.escape_steps} escape steps, "
                           f"{g.mid_resets} resets with the word moved")
+    if m.borrows < 20 or m.dropped_borrows < 20 or m.run_unders < 20 or m.escape_unders < 2:
+        g.problems.append(f"{m.borrows} borrows, {m.dropped_borrows} dropped, "
+                          f"{m.run_unders} words below 0 in a run, {m.escape_unders} in the escape")
     if g.pulsed < 400:
         g.problems.append(f"{g.pulsed} cycles with UP2 pulses")
     print(f"gen_vectors: {g.cycles} cycles, {m.slips} slips ({m.pair_slips} after a repeat), "
           f"{m.warnings} warnings ({m.gated_warnings} after a repeat in the escape), "
           f"{m.escapes} escapes, {m.escape_steps} escape steps, {m.wraps} wraps, "
+          f"{m.carries} carries, {m.borrows} borrows ({m.dropped_borrows} dropped, "
+          f"{m.run_unders} words below 0 in a run, {m.escape_unders} in the escape), "
           f"{g.mid_resets} resets with the word moved, {g.pulsed} cycles with UP2 pulses")
     print(f"load_drop: first word change (decision, word) {drop[0]}, word {DROP_TARGET} or "
           f"below from decision {drop[1]}, lowest {drop[2]}, last {drop[3]}, escape {drop[4]}")
