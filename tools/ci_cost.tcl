@@ -11,7 +11,7 @@
 # small" (any log in the run's folder). Exits non-zero if it finds no run.
 
 # benches that simulate the whole regulator
-set regulatorBenches {reg mean step startup model_agree}
+set regulatorBenches {reg mean step startup model_agree unit_edge}
 
 proc stopped {dir} {
     foreach f [glob -nocomplain -directory $dir -types f *.log] {
