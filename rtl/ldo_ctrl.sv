@@ -10,8 +10,9 @@
 // escapes: it steps the word up, wrapping, every ESC_EVERY cycles that saw a slip, until ESC_OUT
 // cycles in a row have none, and a warning there counts only when the two decisions before it
 // differ. Outside the escape a word asked above WORD_MAX carries 16 sixteenths into the register
-// on the next cycle decided DOWN, where the register then holds instead of stepping down. At 0
-// the word stops: a borrow there slowed the acquisition from 0.
+// on the next cycle decided DOWN, where the register then holds instead of stepping down; a word
+// asked below 0 outside a run borrows 16 sixteenths from the register on the next cycle, if that
+// cycle is decided UP and a unit is on, and the register holds instead of stepping up.
 // RST_N low clears the register and the word, so every unit and keeper cell is off with or without
 // a clock; INIT and FINE_INIT load on the two rising edges after its release.
 module ldo_ctrl #(
@@ -97,7 +98,7 @@ module ldo_ctrl #(
       grp_en[g] = up_g[g] ? (ext[8*g]     & ~ext[8*g + 8])
                           : (ext[8*g + 1] & ~ext[8*g + 9]);
 
-  // skip: the keeper's carry holds the register for one cycle (below)
+  // skip: the keeper's carry or borrow holds the register for one cycle (below)
   logic skip;
 
   // one clock gate a group; every group is clocked while the reset loads INIT
@@ -125,6 +126,7 @@ module ldo_ctrl #(
   logic       eslip;     // a slip since the last escape tick
   logic [3:0] clean;     // slip-free cycles in a row, saturating
   logic       carry_p;    // a carry waiting for the next cycle decided DOWN
+  logic       borrow_p;   // a borrow asked in the last cycle
   logic       pair_p;     // the decision two cycles back repeated the one before it
 
   wire        active  = keep & (hold == 5'd0);
@@ -146,7 +148,7 @@ module ldo_ctrl #(
   wire        slip_k  = slip & ~pair_p;
   // the keeper reads UP only in a cycle where it can act on it, so that UP's toggle each cycle
   // stays out of its arithmetic
-  (* keep *) wire up_k = up_q & (warn_k | slip_k | carry_p);
+  (* keep *) wire up_k = up_q & (warn_k | slip_k | carry_p | borrow_p);
 
   wire [4:0]  word_max = 5'(WORD_MAX);
   // a warning, or outside the escape a slip, in a cycle decided UP asks for more current, in one
@@ -156,14 +158,20 @@ module ldo_ctrl #(
   wire signed [6:0] word_s = $signed({2'b00, word});
   wire signed [6:0] word_t = up_k ? word_s + delta : word_s - delta;
   wire        over   = word_t > $signed({2'b00, word_max});
+  wire        under  = word_t < 7'sd0;
   wire [4:0] word_c = (word_t < 7'sd0) ? 5'd0 : (over ? word_max : word_t[4:0]);
   wire [4:0] word_e = (word_c >= word_max) ? 5'd0 : word_c + 5'd1;
   // carry: outside the escape a word asked above its top trades 16 sixteenths (four quarter
   // cells) for one unit of the register on the next cycle decided DOWN, where the register would
   // step down; the current stays within a cell ratio of where it was
   wire        carry_now = norm & carry_p & ~up_k & (word_c >= 5'd16);
-  assign      skip      = carry_now;
-  wire [4:0] word_k = carry_now ? word_c - 5'd16 : word_c;
+  // borrow: a word asked below 0 trades 16 sixteenths for one unit of the register on the next
+  // cycle, where the register would step up and holds. Without it a register one unit high with
+  // the word at 0 sheds the excess by slips alone. At 0 units the register cannot hold one lower
+  wire        borrow_now = norm & borrow_p & up_k & therm[0];
+  assign      skip      = carry_now | borrow_now;
+  wire [4:0] word_k = carry_now  ? word_c - 5'd16 :
+                      borrow_now ? word_c + 5'd16 : word_c;
   wire [4:0] word_n = !active ? word : (esc_step ? word_e : word_k);
 
   wire [4:0] fine_init_c = (fine_init > word_max) ? word_max : fine_init;
@@ -185,9 +193,11 @@ module ldo_ctrl #(
   wire       eslip_n  = (!escape || esc_tick) ? 1'b0 : (eslip | slip);
   wire [3:0] clean_n  = slip ? 4'd0 : ((clean == 4'd15) ? clean : clean + 4'd1);
   wire       carry_n  = norm & up_k & (over | carry_p);
-  wire [21:0] slow   = {word, hold, nslip, escape, ecount, eslip, clean, carry_p, pair_p};
-  wire [21:0] slow_n = {word_n, hold_n, nslip_w, escape_n, ecount_n, eslip_n, clean_n, carry_n,
-                        rep_p};
+  // in a run the register is slewing: a borrow asked there would take a unit at the run's end
+  wire       borrow_n = norm & ~up_k & under & ~rep_p;
+  wire [22:0] slow   = {word, hold, nslip, escape, ecount, eslip, clean, carry_p, borrow_p, pair_p};
+  wire [22:0] slow_n = {word_n, hold_n, nslip_w, escape_n, ecount_n, eslip_n, clean_n, carry_n,
+                        borrow_n, rep_p};
 
   logic slow_clk;
   ldo_clkgate u_slow_gate (.clk(clk), .en(~rst_i_n | (slow_n != slow)), .gclk(slow_clk));
@@ -207,6 +217,7 @@ module ldo_ctrl #(
       eslip  <= 1'b0;
       clean  <= 4'd0;
       carry_p <= 1'b0;
+      borrow_p <= 1'b0;
       pair_p <= 1'b0;
     end else begin
       hold   <= hold_n;
@@ -216,6 +227,7 @@ module ldo_ctrl #(
       eslip  <= eslip_n;
       clean  <= clean_n;
       carry_p <= carry_n;
+      borrow_p <= borrow_n;
       pair_p <= rep_p;
     end
 

@@ -170,7 +170,7 @@ class LdoCtrlRef:
         self.carry_p = norm and d and (word_t > WORD_MAX or self.carry_p)
         # outside the escape a word asked below 0 outside a run borrows 16 sixteenths from the
         # register on the next cycle, if that one is decided UP with a unit on; the register holds
-        borrow_now = norm and self.borrow_p and d and self.count > 0 and word <= 7
+        borrow_now = norm and self.borrow_p and d and self.count > 0
         if borrow_now:
             word += 16
             self.borrows += 1
