@@ -12,9 +12,9 @@
 * the flops' timing at the Liberty corner of the run's VIN (fast 1.32 V, typical 1.20 V, slow
 * 1.08 V), since a deck cannot see the corner's process:
 *   tco   dfrbp_1 CLK to Q rising at 23 fF and the fastest input slew: 165, 249, 385 ps
-*   tlat  routed clock latency, CLK to the latest flop (flow bench on 017532f: 380, 600, 930 ps)
+*   tlat  routed clock latency, CLK to the latest flop (flow bench on d857145: 370, 590, 920 ps)
 .param tco = {vdd > 1.26 ? 170p : (vdd < 1.14 ? 390p : 250p)}
-.param tlat = {vdd > 1.26 ? 380p : (vdd < 1.14 ? 930p : 600p)}
+.param tlat = {vdd > 1.26 ? 370p : (vdd < 1.14 ? 920p : 590p)}
 
 * inputs at VIN/2; the clock bridge carries the clock latency
 aclk [%vd(CLK VSS)] [dclk] ctrl_in_clk
