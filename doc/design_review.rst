@@ -97,9 +97,9 @@ and its figures are in the design notes, **open** means it is listed in ``signof
      - the keeper's word cannot cover its range
      - high
      - five quarter cells, a 1/8 and a 1/16 cell: 0 to 1.44 Iu in sixteenths; above its top the
-       word carries four quarters into the register
-     - logic bench cases ``word_floor``, ``word_carry``; ``reg`` prints the cells' ratios,
-       in place; ``reg`` at ff_wcs, 2 mA, outside CI, recorded
+       word carries four quarters into the register, and below 0 it borrows them back (C6)
+     - logic bench cases ``word_floor``, ``word_carry``, ``word_borrow``; ``reg`` prints the
+       cells' ratios, in place; ``reg`` at ff_wcs, 2 mA, outside CI, recorded
    * - R15
      - the toggle term of ``lco_mode`` was off by two
      - high
@@ -255,3 +255,8 @@ and its figures are in the design notes, **open** means it is listed in ``signof
      - high
      - ``startup`` refuses a run outside the band in its last 2 us, 10 us after release
      - ``startup``, in place
+   * - C6
+     - below each unit step the register stays one unit high, the word at 0
+     - high
+     - a borrow: a word asked below 0 takes a unit from the register
+     - ``unit_edge`` at tt, in place; ``model_acq``'s edge cases, open (``unit_edge_model``)

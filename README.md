@@ -15,8 +15,8 @@ four the comparator decides a second time, about 4 ns after the edge, into a lat
 A second decision equal to the cycle's own means the cycle sits near a slip, and the word steps
 away from that side. A slip steps it too, and after three slips in sixteen cycles the keeper
 scans the word until mode 1 holds. A word asked above its top carries four quarters into the
-register. The keeper is never a trim: VOUT's setpoint is the
-comparator's threshold alone.
+register, and one asked below 0 borrows them back from it. The keeper is never a trim: VOUT's
+setpoint is the comparator's threshold alone.
 
 ```
  VREF ─50Ω─┬─[C_ref 40p]                  CLK ─50Ω─[ldo_clkbuf]─ ck (controller)
@@ -36,12 +36,13 @@ comparator's threshold alone.
 
 ## Results
 
-Figures of `signoff run` in the CI run of commit 6cc2da5 on a clean clone (exit 0), worst over
-each corner's runs; met unless marked. The regulator's configuration ended SIGNOFF OPEN: every
-row passed, and its one open item is the planted fault `unit_half_width_model`, which the
-agreement row no longer catches (a listed miss in `signoff/pending`); `ldo_cmp` and `ldo_ffwd`
-ended SIGNOFF PASS. 'Core extracted' means the comparator and the feed-forward branch simulated
-from their extracted layouts, the other analog cells (units, keeper cells, clock buffer, bias
+Figures of `signoff run` in the CI run of commit 0a9b899 on a clean clone (exit 0), worst over
+each corner's runs; met unless marked. The regulator's configuration ended SIGNOFF OPEN on two
+listed items: the model's cases just below a unit step (`unit_edge_model`, missed), and the
+planted fault `unit_half_width_model`, which the agreement row no longer catches (a listed miss
+in `signoff/pending`); every other row passed. `ldo_cmp` and `ldo_ffwd` ended SIGNOFF PASS.
+'Core extracted' means the comparator and the feed-forward branch simulated from their extracted
+layouts, the other analog cells (units, keeper cells, clock buffer, bias
 servo, bank) from their SPICE netlists, which is how every regulator bench runs; 'layout' the
 drawn cell alone extracted, its loads from their netlists; 'schematic' every cell from its
 netlist; 'model' the loop model with that corner's parameters from its block decks. The
@@ -53,7 +54,7 @@ datasheet (`doc/datasheet.md`) gives the rest.
 | ripple at 1 mA (mV) | ≤ 20 (stretch ≤ 10) | 9.0 | 7.6 | 11.4 (stretch missed) | core extracted |
 | mean VOUT − VREF, 4 loads × 5 mismatch samples (mV) | ±20 | -4.3 to 4.6 | -4.1 to 3.7 | -4.0 to 4.0 | core extracted |
 | VOUT − VREF at 1 mA (mV) | ±20 | -0.03 | -1.13 | 0.03 | core extracted |
-| ground current at 1 mA (µA); the controller beside it | ≤ 50 | 48.2; controller 138 µW (115 µA), whole ≈ 163 µA | — | — | core extracted; routed |
+| ground current at 1 mA (µA); the controller beside it | ≤ 50 | 48.2; controller 137 µW (114 µA), whole ≈ 162 µA | — | — | core extracted; routed |
 | undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.8 | 23.4 | 22.3 | core extracted |
 | start-up after reset (µs) | ≤ 10 | 1.06 | 0.85 | 0.94 | core extracted |
 | VOUT's peak after start-up (mV) | ≤ 100 (stretch) | 92.5 | 33.4 | 116.9 (missed) | core extracted |
@@ -66,17 +67,25 @@ datasheet (`doc/datasheet.md`) gives the rest.
 | ripple, model against transistors (mV) | ≤ 3 | 0.02 | 0.24 | 2.24 | model, core extracted |
 | worst LCO mode, 20 µA to 2 mA | ≤ 1 (stretch) | 3.9 (missed) | 3.7 (missed) | 4.2 (missed) | model |
 | acquisition: cases slipping in the last 64 of 400 cycles, 32 a corner | 0 (project row) | 0 | 0 | 0 | model |
+| mode after a decrease from 1.1037 to 1.0911 mA, just below a unit step | ≤ 1 (project row) | 1 | — | — | core extracted |
+| cases slipping in the last 64 of 400 cycles at loads a few µA below a unit step, 72 a corner | 0 (project row) | 3 (missed) | 3 (missed) | 1 (missed) | model |
 | controller bench failures | 0 | 0 | — | — | RTL |
 | unknown outputs after reset | 0 | 0 | — | — | RTL |
-| routing violations; setup slack (slow), hold slack (fast), 5 % derate (ns) | 0; ≥ 0; ≥ 0 | 0; 0.90; 0.08 | — | — | routed |
+| routing violations; setup slack (slow), hold slack (fast), 5 % derate (ns) | 0; ≥ 0; ≥ 0 | 0; 0.92; 0.09 | — | — | routed |
 
 RST_N low turns every unit, keeper cell and the feed-forward branch off at once, with or without
 a clock (the register and the keeper's word clear asynchronously, and each branch's driver is a
 NAND of UP and RST_N). The benches' controller is the RTL through `d_cosim`, its output bridges
 switching each corner's flop delay plus the routed clock latency after the clock (0.59, 0.89 and
-1.36 ns at ff_cold, tt and ss_hot; `ctrl_smoke`, `signoff sim` at d857145). The controller's 138 µW (flow in the same CI run, typical
-Liberty, activity of a mode-1 gate-level run, 19 flops clocked a cycle) is 2.8 times the plan's
-50 µW, so the macro's whole quiescent current is about 163 µA at tt, 1 mA (`signoff/pending`).
+1.36 ns at ff_cold, tt and ss_hot; `ctrl_smoke`, `signoff sim` at d857145). The controller's
+137 µW (flow in the same CI run, typical Liberty, activity of a mode-1 gate-level run, 19 flops
+clocked a cycle) is 2.7 times the plan's 50 µW, so the macro's whole quiescent current is about
+162 µA at tt, 1 mA (`signoff/pending`).
+A few µA below each unit step mode 1 is not held in every case. There a register one unit high
+with the keeper's word at 0 now trades a unit back into the word, and `unit_edge` holds mode 1 on
+transistors at tt, but on the model with the comparator's estimated noise 3, 3 and 1 of 72 such
+cases at tt, ss_hot and ff_cold still slip in their last 64 cycles, while the keeper hunts about
+its balance (design notes).
 A load release from 2 to 0.1 mA lifts VOUT to just below VIN, since the register sheds one unit a
 clock; the model, whose cells lose their current as VOUT nears VIN, gives 406 mV at ff_cold
 against the transistors' 407 mV (design notes). Below about 80 µA no mode-1 cycle can supply the
@@ -86,11 +95,12 @@ The regulator benches bound ngspice's time step to 50 ps while a latch of the co
 (`benches/latch_step.va`, a Verilog-A element that draws no current, built by OpenVAF). Without
 it, a Newton attempt whose step spans a regeneration can diverge, since PSP through OSDI limits no
 voltage between iterations, and the run stops with "timestep too small" (design notes). With it
-none of the 84 counted regulator runs of that CI run stopped (nor did `release`'s 3), at ngspice's
-own truncation tolerance. That CI run took 2422 s on 8 cores, 256.9 core-minutes against a budget
-of 200 (reg 61.7, mean 50.2, cmp_offset 43.6 in both configurations, startup 38.4, model_agree
-22.6 with its fault, step 13.3, release 13.0, the rest 14.1), so the budget is missed. The same
-decks have cost 208 to 260 core-minutes from run to run on this machine. What is not met or not
+none of the 85 counted regulator runs of that CI run stopped (nor did `release`'s 3), at ngspice's
+own truncation tolerance. That CI run took 2685 s on 8 cores, 279.1 core-minutes against a budget
+of 200 (by bench: reg 76.9, mean 52.4, cmp_offset 45.6 in both configurations, startup 40.9,
+model_agree 22.0 with its fault, release 17.3, step 15.8, unit_edge 5.9, the rest 13.5; the
+benches' own times add to 290.3), so the budget is missed. Before `unit_edge`, the same decks cost
+208 to 260 core-minutes from run to run on this machine. What is not met or not
 built yet is listed in `signoff/pending`.
 
 ## Using it

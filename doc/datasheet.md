@@ -8,8 +8,11 @@ shift register one cycle later, which turns on up to 64 replica-biased PMOS unit
 The branch and a lead zero in the 400 pF output bank hold the limit cycle to mode 1, one
 comparator toggle each clock, where a plain shift-register LDO drifts into mode 3 to 5 at light
 load. A mode-1 cycle supplies a whole number of units plus one and a half, so a keeper adds the
-rest in sixteenths of a unit. VOUT's setpoint is the comparator's threshold alone, and no figure
-below is trimmed.
+rest in sixteenths of a unit. At loads a few uA below each unit step mode 1 is not held in every
+case: on the loop model with the comparator's estimated noise, 3, 3 and 1 of 72 such cases at tt,
+ss_hot and ff_cold still slip in their last 64 cycles (the one such case run on transistors, at
+tt, holds mode 1). VOUT's setpoint is the comparator's threshold alone, and no figure below is
+trimmed.
 
 ```
  VREF ─50Ω─┬─[C_ref 40p]                  CLK ─50Ω─[ldo_clkbuf]─ ck (controller)
@@ -68,7 +71,11 @@ keeps the comparator toggling every clock. On two cycles out of four the compara
 second time, about 4 ns after the edge, into a latch of its own. A second decision equal to the
 cycle's own warns that the cycle sits near a slip, and the keeper's word steps away from that
 side. Slips step the word too, and after three slips in sixteen cycles the keeper scans the word
-until mode 1 holds. A word asked above its top carries four quarter cells into the register.
+until mode 1 holds. A word asked above its top carries four quarter cells into the register,
+where the register holds on the next cycle decided DOWN. A word asked below 0, outside a run of
+equal decisions, borrows them back on the next cycle if it is decided UP with a unit on, where the
+register holds instead of stepping up, so that a register one unit high with the word at 0 does
+not shed its excess by slips alone.
 Figure 1 shows the 1 mA cycle at tt.
 
 ![VOUT and UP at 1 mA, tt](ripple_1ma.png)
@@ -79,7 +86,7 @@ core extracted).*
 While RST_N is low, the register and the keeper's word are cleared and each branch's driver
 holds its unit off, whether the clock runs or not, so VOUT starts from zero. The branch's driver
 is a NAND of UP and RST_N, so a comparator latch that powers up with UP = 1 cannot turn the
-branch on (`reset_branch`, core extracted, CI run of 6cc2da5: the branch's current in reset
+branch on (`reset_branch`, core extracted, CI run of 0a9b899: the branch's current in reset
 stays below 1 nA at every corner).
 After RST_N rises, the register climbs one unit a clock from INIT = 0 and the keeper holds off
 for its first cycles. Figure 2 shows a start from rest with VIN, VREF and CLK coming on at t = 0
@@ -101,11 +108,11 @@ and the register then walks up one unit a clock.
 
 ## Results
 
-Every figure below comes from `signoff run` in the CI run of commit 6cc2da5 on a clean clone
-(exit 0), worst over each corner's runs, unless the row names another run. Every row passed; the
-regulator's configuration ended SIGNOFF OPEN on its one open item, the planted fault
-`unit_half_width_model`, which the agreement row no longer catches (a listed miss in
-`signoff/pending`). The source column says what
+Every figure below comes from `signoff run` in the CI run of commit 0a9b899 on a clean clone
+(exit 0), worst over each corner's runs, unless the row names another run. The regulator's
+configuration ended SIGNOFF OPEN on two listed items (`signoff/pending`): the model's cases a few
+uA below a unit step, where mode 1 is not held in every case, and the planted fault
+`unit_half_width_model`, which the agreement row no longer catches. Every other row passed. The source column says what
 was simulated: "core extracted" means the comparator and the feed-forward branch from their
 extracted layouts and the other analog cells from their SPICE netlists (every regulator bench
 runs so), "schematic" every analog cell from its SPICE netlist, "layout" the drawn cell alone
@@ -136,19 +143,21 @@ parameters from that corner's block decks, and "RTL" or "routed" the controller'
 | the model's ripple / the transistors' (mV), slips (model / transistors) | — | 8.96 / 8.98, 0 / 0 | 7.24 / 7.48, 0 / 0 | 13.82 / 11.58, 8 / 0 | model and core extracted |
 | worst LCO mode, 20 µA to 2 mA | ≤ 1 (stretch) | 3.94 (missed) | 3.71 (missed) | 4.20 (missed) | model |
 | acquisition: cases with a slip in the last 64 of 400 cycles, from INIT = FINE_INIT = 0 at four loads and after four load changes, 32 a corner | 0 (project row) | 0 | 0 | 0 | model |
+| limit-cycle mode after a decrease from 1.1037 to 1.0911 mA, just below a unit step, over 75 cycles from 75 after it | ≤ 1 (project row) | 1 (no slip, ripple 8.68 mV) | — | — | core extracted |
+| cases with a slip in the last 64 of 400 cycles at loads 1.5 to 4.5 uA below a unit step (a slow decrease across it, a start from INIT = FINE_INIT = 0, a preset one unit high with the word at 0), 72 a corner: mode 1 is not held in every case | 0 (project row) | 3 (missed) | 3 (missed) | 1 (missed) | model |
 | controller bench failures | 0 | 0 | — | — | RTL |
 | unknown outputs after reset | 0 | 0 | — | — | RTL |
 | routing violations | 0 | 0 | — | — | routed |
-| setup slack, slow Liberty, 5 % derate (ns) | ≥ 0 | 0.90 | — | — | routed |
-| hold slack, fast Liberty, 5 % derate (ns) | ≥ 0 | 0.08 | — | — | routed |
+| setup slack, slow Liberty, 5 % derate (ns) | ≥ 0 | 0.92 | — | — | routed |
+| hold slack, fast Liberty, 5 % derate (ns) | ≥ 0 | 0.09 | — | — | routed |
 
 The controller is routed once, by the kit's stock OpenROAD flow at 50 MHz with the slow and fast
 Liberty corners and a 5 % derate (`flow`), and its slacks stand in the tt column. It takes
-11,570 um2 in 896 cells (99 flops, 10 `sg13g2_lgcp_1` clock gates). UP is constrained as an
+11,690 um2 in 909 cells (100 flops, 10 `sg13g2_lgcp_1` clock gates). UP is constrained as an
 input 0.5 to 2.5 ns after CLK, the comparator's measured delay range. In every regulator bench
 the controller's bridges switch the flops' clock-to-output delay (`dfrbp_1` at 23 fF: 170, 250
 and 390 ps at the fast, typical and slow Liberty) after the routed clock latency to the latest
-flop (370, 590 and 920 ps from the flow on d857145; 360, 580 and 890 ps in the CI run), taken at
+flop (370, 590 and 920 ps from the flow on d857145; 380, 600 and 930 ps in the CI run), taken at
 the Liberty corner of the run's VIN. From CLK to a unit's
 enable that is 590, 890 and 1360 ps at ff_cold, tt and ss_hot (`ctrl_smoke`, `signoff sim` at
 d857145 outside CI).
@@ -157,11 +166,11 @@ d857145 outside CI).
 
 The ground current row counts the analog blocks only, as the specification defines it: 48.2 uA
 at tt and 1 mA (`reg`, core extracted). The controller draws no current in those benches, because
-it runs as RTL through `d_cosim`. Its own power comes from the flow: 138 uW at 50 MHz at the
+it runs as RTL through `d_cosim`. Its own power comes from the flow: 137 uW at 50 MHz at the
 typical Liberty, with the switching activity of a 200-cycle mode-1 gate-level run of the routed
-netlist (flops 70 uW, logic 32 uW, clock tree 36 uW; 19 flops clocked every cycle, in the CI run
-of 6cc2da5). That is 115 uA from 1.2 V, so the macro's whole quiescent current at tt and 1 mA is
-about 163 uA. The plan allows 50 uW for the
+netlist (flops 70 uW, logic 31 uW, clock tree 36 uW; 19 flops clocked every cycle, in the CI run
+of 0a9b899). That is 114 uA from 1.2 V, so the macro's whole quiescent current at tt and 1 mA is
+about 162 uA. The plan allows 50 uW for the
 controller, so this stays an open item (`ctrl_power` in `signoff/pending`). The register's
 groups, the keeper's slow state and the reset synchroniser are clock-gated, UP reaches only the
 register group at the thermometer's edge and the keeper only in a cycle where it acts, and the
@@ -217,12 +226,14 @@ judged on their extracted netlists in configurations of their own (`signoff/ldo_
 
 ## Open items
 
-Every binding row of the specification is met on the runs above. What is not met or not built
+Every binding row of the specification is met on the runs above, but mode 1 a few uA below each
+unit step holds in most, not all, of the model's cases. What is not met or not built
 yet is listed in `signoff/pending`; for a user the items below matter most.
 
 | item | best figure | source |
 |---|---|---|
-| controller power | 138 uW at 50 MHz against the plan's 50 uW | routed, mode-1 activity |
+| mode 1 a few uA below each unit step | 3, 3 and 1 of 72 model cases slip in their last 64 cycles at tt, ss_hot and ff_cold, with the comparator's estimated noise | model |
+| controller power | 137 uW at 50 MHz against the plan's 50 uW | routed, mode-1 activity |
 | mode 1 below about 80 uA | mode 3.9 to 4.1 at 20 uA (stretch row) | model |
 | VOUT after a 2 → 0.1 mA release | 287, 169 and 409 mV above VREF at tt, ss_hot and ff_cold, back within 20 mV after 1.3 to 2.0 us (`release`, goals 100 mV and 1 us; the model gives 406 mV and 1.94 us at ff_cold) | core extracted |
 | start-up overshoot | 92.5, 33.4 and 116.9 mV above VREF at tt, ss_hot and ff_cold (Figure 2; goal 100 mV) | core extracted |

@@ -149,6 +149,46 @@ gone: it ran with the linear cell law, and acquisition is now the project row `a
   and the word swings from 3 to 7 and back over 30 to 40 cycles. A slip comes about once in 300
   cycles, so a 64-cycle window there holds one about one time in five. `model_acq`'s four seeds
   happen to miss it; twelve do not. Open (`noise_estimate`).
+- **Mode 1 was lost for good a few uA below each unit step** (`unit_edge` at tt, core extracted,
+  and `model_acq`'s 72 unit_edge cases a corner, `signoff sim` on 68413ef). After a decrease from
+  1.1037 to 1.0911 mA at tt with the register preset at 19 and the word at 1, the register stayed
+  at 19 with the word at 0 to 2, and the loop slipped 8 times in 75 cycles (lco_mode 1.121,
+  ripple 16.4 mV). On the model 40, 29 and 15 of 72 cases slipped at tt, ss_hot and ff_cold, at
+  loads 1.5 to 4.5 uA below (k + 1/2 + beta/2) Iu for k = 1, 10, 19 and 33: a decrease over 2 us
+  from a quarter unit above, a start from INIT = FINE_INIT = 0, and a preset of register k with
+  the word at 0. Cause: the word stopped at 0. With the register one unit high the excess was shed
+  by slips alone, a request for less current was clamped at 0, a slip pair's second slip does not
+  step the word, and 2 to 6 slips in 50 cycles never start the escape. `reg`, `mean` and `step`
+  preset a word inside its range, and `model_acq`'s loads missed these windows. Fix
+  (`rtl/ldo_ctrl.sv`): a word asked below 0 outside a run asks a borrow for the next cycle, and if
+  that cycle is decided UP with a unit on, the register holds and the word gains 16 sixteenths.
+  Three attempts on the model (model_acq's 32 cases with 12 seeds, and the 72 unit_edge cases
+  with the corners' noise):
+  a plain borrow, held until the next UP cycle, cleared every unit_edge trap but let 26 and 7 of
+  96 acquisition cases slip at ff_cold and ss_hot, since at 0.1 mA the register sits at 0 and 1,
+  where a hold on the UP cycle takes only half a unit. Held with a unit on, acquisition was as
+  before at every corner and unit_edge read 2, 3 and 2 of 72, but without noise the 0.1 to 2 mA
+  step at ff_cold slipped (a borrow at the end of the overshoot's run). Asked only outside a run
+  and taken on the next cycle only (kept), acquisition is as before also without noise and
+  unit_edge reads 3, 3 and 1 of 72. In the CI run of 0a9b899 `unit_edge` reads lco_mode 1 with
+  no slip (ripple 8.68 mV, word 15), the model's cases 3, 3 and 1 of 72, and every other
+  transistor figure is as in the CI run of 6cc2da5, so the borrow acted in no other bench. None of the cases left ends with the register
+  one unit high and the word at 0. They slip one to eight times in their last 64 cycles while the
+  keeper hunts about its balance (tt, ff_cold), or at ss_hot while the word sits a few sixteenths
+  high, which the output conductance absorbs (about 1 mV on VOUT, too little to warn), so only
+  noise slips move it. Open (`unit_edge_model`). A borrow from any word below 4 also cleared the
+  trap and read 2, 4 and 2. The borrow's flop sits in the keeper's gated slow state, so the flow
+  still clocks 19 flops a cycle (`make flow` on 017532f: 137 uW, 909 cells).
+- **A 10 ps shift of the clock bridge moved two model rows at ff_cold** (CI run of d91f1ba, the
+  bridges at that flow's routed latency of 380, 600 and 930 ps in place of 370, 590 and 920 ps).
+  The comparator deck's kickback table moved a little, and the model's agreement run at ff_cold,
+  1 mA, which slips without noise there, went from 8 slips to 5: `ripple_diff_mv` read 3.61 mV
+  against the row's 3 (2.24 before). One acquisition case at ff_cold (2 to 0.1 mA, seed 2)
+  slipped once in its last 64 cycles, and does so with the controller before the borrow on the
+  same parameters. Cause: at ff_cold both figures rest on trajectories that a small change
+  reorders, the model's own slips at 1 mA and the noise slips of a keeper hunting about its
+  balance (`noise_estimate`). The bridges keep 370, 590 and 920 ps, since 10 ps lies within the
+  spread of the flow's runs (360 to 380 ps at the fast corner). Not mended.
 
 ## The model's parameters and its agreement
 
@@ -492,7 +532,8 @@ runs of its netlist, all on this machine.
   tt) and its acquisition table exactly. A borrow at 0 as well (16 sixteenths back, the register
   holding on the next UP cycle) was not kept: in the model it let 3 of 12 starts from word 0 at tt
   and ff_cold slip (0 before), 5 of 12 at ss_hot (2), and the drop from 2 to 0.1 mA slip at tt and
-  ff_cold (0 of 3 before; ss_hot 0 of 3 against 3). Before the carry, tried on the model alone
+  ff_cold (0 of 3 before; ss_hot 0 of 3 against 3). The borrow in place now is narrower (the
+  entry "Mode 1 was lost for good a few uA below each unit step" above). Before the carry, tried on the model alone
   with ff_wcs-like parameters, a +2 mV bias of the second threshold made it carry again and again
   (13-14 slips against 6-8); the measured warnings show no such bias. With the carry, the
   crossing runs at ss_cold 0.1 and 2 mA, ff_hot_low 0.1 and 2 mA, ss_bcs 2 mA and ff_wcs 0.1, 0.5
