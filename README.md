@@ -57,7 +57,7 @@ datasheet (`doc/datasheet.md`) gives the rest.
 | ground current at 1 mA (µA); the controller beside it | ≤ 50 | 48.2; controller 137 µW (114 µA), whole ≈ 162 µA | — | — | core extracted; routed |
 | undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.8 | 23.4 | 22.3 | core extracted |
 | start-up after reset (µs) | ≤ 10 | 1.06 | 0.85 | 0.94 | core extracted |
-| VOUT's peak after start-up (mV) | ≤ 100 (stretch) | 92.5 | 33.4 | 116.9 (missed) | core extracted |
+| VOUT's peak after start-up with a 900 Ω load (mV) | ≤ 100 (stretch) | 92.5 | 33.4 | 116.9 (missed) | core extracted |
 | VOUT's peak after a 2 → 0.1 mA release (mV); back within 20 mV (µs) | ≤ 100; ≤ 1 (stretch) | 287; 1.64 (missed) | 169; 1.31 (missed) | 409; 1.99 (missed) | core extracted |
 | branch current in reset, clock held, UP = 1 (µA) | ≤ 1 (project row) | 0.00005 | 0.0003 | 0.00003 | core extracted |
 | comparator offset sigma, 30 samples (mV) | ≤ 3 | 2.01 | — | — | layout |
@@ -82,14 +82,15 @@ switching each corner's flop delay plus the routed clock latency after the clock
 clocked a cycle) is 2.7 times the plan's 50 µW, so the macro's whole quiescent current is about
 162 µA at tt, 1 mA (`signoff/pending`).
 A few µA below each unit step mode 1 is not held in every case. There a register one unit high
-with the keeper's word at 0 now trades a unit back into the word, and `unit_edge` holds mode 1 on
+with the keeper's word at 0 trades a unit back into the word, and `unit_edge` holds mode 1 on
 transistors at tt, but on the model with the comparator's estimated noise 3, 3 and 1 of 72 such
 cases at tt, ss_hot and ff_cold still slip in their last 64 cycles, while the keeper hunts about
 its balance (design notes).
-A load release from 2 to 0.1 mA lifts VOUT to just below VIN, since the register sheds one unit a
-clock; the model, whose cells lose their current as VOUT nears VIN, gives 406 mV at ff_cold
-against the transistors' 407 mV (design notes). Below about 80 µA no mode-1 cycle can supply the
-load, and the model shows modes of about 4 at 20 µA.
+A start-up with a lighter load than the `startup` bench's 900 Ω overshoots more and can approach
+VIN, as the 2 → 0.1 mA release does. A load release from 2 to 0.1 mA lifts VOUT to just below
+VIN, since the register sheds one unit a clock; the model, whose cells lose their current as VOUT
+nears VIN, gives 406 mV at ff_cold against the transistors' 407 mV (design notes). Below about
+80 µA no mode-1 cycle can supply the load, and the model shows modes of about 4 at 20 µA.
 
 The regulator benches bound ngspice's time step to 50 ps while a latch of the comparator decides
 (`benches/latch_step.va`, a Verilog-A element that draws no current, built by OpenVAF). Without

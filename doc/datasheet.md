@@ -42,10 +42,11 @@ trimmed.
 | RST_N | input | low turns every unit, keeper cell and the feed-forward branch off at once, with or without a clock; the register loads INIT and the keeper's word FINE_INIT on the two rising edges after the release, and the controller runs from the second |
 | INIT[6:0] | input | units on after reset, 0 to 64 (0 in use) |
 | FINE_INIT[4:0] | input | the keeper's word after reset, in sixteenths of a unit, 0 to 23 (0 in use) |
-| KEEP | input | 1 turns the keeper and the comparator's second evaluations on; 0 holds the word |
+| KEEP | input | 1 turns the keeper and the comparator's second evaluations on; 0 holds the word (1 in use) |
 
-Tie INIT and FINE_INIT to 0 in use. The benches preset them from their own operating point so
-that a run starts near its steady state.
+Tie INIT and FINE_INIT to 0 and KEEP to 1 in use. The benches preset INIT and FINE_INIT from
+their own operating point so that a run starts near its steady state. With KEEP = 0 the word stays
+at FINE_INIT, so with FINE_INIT tied to 0 the loop has no keeper.
 
 ## Operating conditions
 
@@ -90,9 +91,10 @@ branch on (`reset_branch`, core extracted, CI run of 0a9b899: the branch's curre
 stays below 1 nA at every corner).
 After RST_N rises, the register climbs one unit a clock from INIT = 0 and the keeper holds off
 for its first cycles. Figure 2 shows a start from rest with VIN, VREF and CLK coming on at t = 0
-and RST_N released at 2 us. VOUT is 0.07 mV at the release. It overshoots by 92.5 mV at tt
-(116.9 mV at ff_cold) before it settles, because the register keeps climbing until VOUT plus the
-lead reaches VREF. A stretch row sets a goal of 100 mV for the peak (see the open items
+and RST_N released at 2 us. VOUT is 0.07 mV at the release. With a 900 ohm load it overshoots
+by 92.5 mV at tt (116.9 mV at ff_cold) before it settles, because the register keeps climbing
+until VOUT plus the lead reaches VREF. A lighter load overshoots more and can approach VIN, as the
+2 to 0.1 mA release does. A stretch row sets a goal of 100 mV for the peak (see the open items
 below).
 
 ![Start-up from rest, tt](startup.png)
@@ -128,7 +130,7 @@ parameters from that corner's block decks, and "RTL" or "routed" the controller'
 | ground current at 1 mA (µA) | ≤ 50 | 48.2 | — | — | core extracted |
 | undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.8 | 23.4 | 22.3 | core extracted |
 | start-up after reset, from rest (µs) | ≤ 10 | 1.06 | 0.85 | 0.94 | core extracted |
-| VOUT's peak above VREF after start-up (mV) | ≤ 100 (stretch) | 92.5 | 33.4 | 116.9 (missed) | core extracted |
+| VOUT's peak above VREF after start-up with a 900 ohm load (mV) | ≤ 100 (stretch) | 92.5 | 33.4 | 116.9 (missed) | core extracted |
 | peak \|VOUT − VREF\| over the last 2 µs of start-up (mV) | — | 4.9 | 5.0 | 5.2 | core extracted |
 | VOUT at the release of RST_N, from rest (mV) | — | 0.07 | 0.09 | 0.06 | core extracted |
 | VOUT's peak above VREF after a 2 → 0.1 mA release in 20 ns (mV) | ≤ 100 (stretch) | 286.5 (missed) | 169.2 (missed) | 409.1 (missed) | core extracted |
@@ -192,7 +194,9 @@ at 0.1 mA.
 ![LCO map, model](lcomap.png)
 
 *Figure 4. LCO mode against load on the loop model, at each corner's parameters from the block
-decks, for beta = 0, 1 and 2 with the keeper on and off (`make lcomap`, model).*
+decks, for beta = 0, 1 and 2 with the keeper on and off (`make lcomap`, model). Every run presets
+INIT and the keeper's word from its load, so the keeper-off curves hold the word at that preset,
+not at the 0 of a macro in use.*
 
 ## Noise
 
@@ -236,7 +240,7 @@ yet is listed in `signoff/pending`; for a user the items below matter most.
 | controller power | 137 uW at 50 MHz against the plan's 50 uW | routed, mode-1 activity |
 | mode 1 below about 80 uA | mode 3.9 to 4.1 at 20 uA (stretch row) | model |
 | VOUT after a 2 → 0.1 mA release | 287, 169 and 409 mV above VREF at tt, ss_hot and ff_cold, back within 20 mV after 1.3 to 2.0 us (`release`, goals 100 mV and 1 us; the model gives 406 mV and 1.94 us at ff_cold) | core extracted |
-| start-up overshoot | 92.5, 33.4 and 116.9 mV above VREF at tt, ss_hot and ff_cold (Figure 2; goal 100 mV) | core extracted |
+| start-up overshoot with a 900 ohm load | 92.5, 33.4 and 116.9 mV above VREF at tt, ss_hot and ff_cold (Figure 2; goal 100 mV); a lighter load overshoots more and can approach VIN, as the 2 → 0.1 mA release does | core extracted |
 | ripple stretch goal | 11.44 mV at ff_cold against 10 mV | core extracted |
 | the comparator's whole noise | input pair alone estimated, 0.27 to 0.32 mV rms | estimate |
 
