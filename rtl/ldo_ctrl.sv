@@ -159,7 +159,7 @@ module ldo_ctrl #(
   wire signed [6:0] word_t = up_k ? word_s + delta : word_s - delta;
   wire        over   = word_t > $signed({2'b00, word_max});
   wire        under  = word_t < 7'sd0;
-  wire [4:0] word_c = (word_t < 7'sd0) ? 5'd0 : (over ? word_max : word_t[4:0]);
+  wire [4:0] word_c = under ? 5'd0 : (over ? word_max : word_t[4:0]);
   wire [4:0] word_e = (word_c >= word_max) ? 5'd0 : word_c + 5'd1;
   // carry: outside the escape a word asked above its top trades 16 sixteenths (four quarter
   // cells) for one unit of the register on the next cycle decided DOWN, where the register would
