@@ -36,7 +36,7 @@ setpoint is the comparator's threshold alone.
 
 ## Results
 
-Figures of `signoff run` in the CI run of commit 0a9b899 on a clean clone (exit 0), worst over
+Figures of `signoff run` in the CI run of commit e3273e1 on a clean clone (exit 0), worst over
 each corner's runs; met unless marked. The regulator's configuration ended SIGNOFF OPEN on two
 listed items: the model's cases just below a unit step (`unit_edge_model`, missed), and the
 planted fault `unit_half_width_model`, which the agreement row no longer catches (a listed miss
@@ -54,7 +54,7 @@ datasheet (`doc/datasheet.md`) gives the rest.
 | ripple at 1 mA (mV) | ≤ 20 (stretch ≤ 10) | 9.0 | 7.6 | 11.4 (stretch missed) | core extracted |
 | mean VOUT − VREF, 4 loads × 5 mismatch samples (mV) | ±20 | -4.3 to 4.6 | -4.1 to 3.7 | -4.0 to 4.0 | core extracted |
 | VOUT − VREF at 1 mA (mV) | ±20 | -0.03 | -1.13 | 0.03 | core extracted |
-| ground current at 1 mA (µA); the controller beside it | ≤ 50 | 48.2; controller 137 µW (114 µA), whole ≈ 162 µA | — | — | core extracted; routed |
+| ground current at 1 mA (µA); the controller beside it | ≤ 50 | 48.2; controller 136 µW (113 µA), whole ≈ 161 µA | — | — | core extracted; routed |
 | undershoot, 1.0 → 1.2 mA in 20 ns (mV) | ≤ 50 | 30.8 | 23.4 | 22.3 | core extracted |
 | start-up after reset (µs) | ≤ 10 | 1.06 | 0.85 | 0.94 | core extracted |
 | VOUT's peak after start-up with a 900 Ω load (mV) | ≤ 100 (stretch) | 92.5 | 33.4 | 116.9 (missed) | core extracted |
@@ -71,16 +71,16 @@ datasheet (`doc/datasheet.md`) gives the rest.
 | cases slipping in the last 64 of 400 cycles at loads a few µA below a unit step, 72 a corner | 0 (project row) | 3 (missed) | 3 (missed) | 1 (missed) | model |
 | controller bench failures | 0 | 0 | — | — | RTL |
 | unknown outputs after reset | 0 | 0 | — | — | RTL |
-| routing violations; setup slack (slow), hold slack (fast), 5 % derate (ns) | 0; ≥ 0; ≥ 0 | 0; 0.92; 0.09 | — | — | routed |
+| routing violations; setup slack (slow), hold slack (fast), 5 % derate (ns) | 0; ≥ 0; ≥ 0 | 0; 1.05; 0.09 | — | — | routed |
 
 RST_N low turns every unit, keeper cell and the feed-forward branch off at once, with or without
 a clock (the register and the keeper's word clear asynchronously, and each branch's driver is a
 NAND of UP and RST_N). The benches' controller is the RTL through `d_cosim`, its output bridges
 switching each corner's flop delay plus the routed clock latency after the clock (0.59, 0.89 and
 1.36 ns at ff_cold, tt and ss_hot; `ctrl_smoke`, `signoff sim` at d857145). The controller's
-137 µW (flow in the same CI run, typical Liberty, activity of a mode-1 gate-level run, 19 flops
+136 µW (flow in the same CI run, typical Liberty, activity of a mode-1 gate-level run, 19 flops
 clocked a cycle) is 2.7 times the plan's 50 µW, so the macro's whole quiescent current is about
-162 µA at tt, 1 mA (`signoff/pending`).
+161 µA at tt, 1 mA (`signoff/pending`).
 A few µA below each unit step mode 1 is not held in every case. There a register one unit high
 with the keeper's word at 0 trades a unit back into the word, and `unit_edge` holds mode 1 on
 transistors at tt, but on the model with the comparator's estimated noise 3, 3 and 1 of 72 such
@@ -97,10 +97,11 @@ The regulator benches bound ngspice's time step to 50 ps while a latch of the co
 it, a Newton attempt whose step spans a regeneration can diverge, since PSP through OSDI limits no
 voltage between iterations, and the run stops with "timestep too small" (design notes). With it
 none of the 85 counted regulator runs of that CI run stopped (nor did `release`'s 3), at ngspice's
-own truncation tolerance. That CI run took 2685 s on 8 cores, 279.1 core-minutes against a budget
-of 200 (by bench: reg 76.9, mean 52.4, cmp_offset 45.6 in both configurations, startup 40.9,
-model_agree 22.0 with its fault, release 17.3, step 15.8, unit_edge 5.9, the rest 13.5; the
-benches' own times add to 290.3), so the budget is missed. Before `unit_edge`, the same decks cost
+own truncation tolerance. That CI run took 3005 s on 8 cores, 325.2 core-minutes against a budget
+of 200 (by bench: reg 71.2, mean 68.5, startup 53.4, cmp_offset 47.9 in both configurations,
+model_agree 26.0 with its fault, release 21.3, step 18.0, unit_edge 7.1, the rest 17.2; the
+benches' own times add to 330.6), so the budget is missed. The same benches took 279.1
+core-minutes (2685 s) in the CI run of 0a9b899, with the same figures but the flow's. Before `unit_edge`, the same decks cost
 208 to 260 core-minutes from run to run on this machine. What is not met or not
 built yet is listed in `signoff/pending`.
 

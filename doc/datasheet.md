@@ -87,7 +87,7 @@ core extracted).*
 While RST_N is low, the register and the keeper's word are cleared and each branch's driver
 holds its unit off, whether the clock runs or not, so VOUT starts from zero. The branch's driver
 is a NAND of UP and RST_N, so a comparator latch that powers up with UP = 1 cannot turn the
-branch on (`reset_branch`, core extracted, CI run of 0a9b899: the branch's current in reset
+branch on (`reset_branch`, core extracted, CI run of e3273e1: the branch's current in reset
 stays below 1 nA at every corner).
 After RST_N rises, the register climbs one unit a clock from INIT = 0 and the keeper holds off
 for its first cycles. Figure 2 shows a start from rest with VIN, VREF and CLK coming on at t = 0
@@ -110,7 +110,7 @@ and the register then walks up one unit a clock.
 
 ## Results
 
-Every figure below comes from `signoff run` in the CI run of commit 0a9b899 on a clean clone
+Every figure below comes from `signoff run` in the CI run of commit e3273e1 on a clean clone
 (exit 0), worst over each corner's runs, unless the row names another run. The regulator's
 configuration ended SIGNOFF OPEN on two listed items (`signoff/pending`): the model's cases a few
 uA below a unit step, where mode 1 is not held in every case, and the planted fault
@@ -150,16 +150,16 @@ parameters from that corner's block decks, and "RTL" or "routed" the controller'
 | controller bench failures | 0 | 0 | — | — | RTL |
 | unknown outputs after reset | 0 | 0 | — | — | RTL |
 | routing violations | 0 | 0 | — | — | routed |
-| setup slack, slow Liberty, 5 % derate (ns) | ≥ 0 | 0.92 | — | — | routed |
+| setup slack, slow Liberty, 5 % derate (ns) | ≥ 0 | 1.05 | — | — | routed |
 | hold slack, fast Liberty, 5 % derate (ns) | ≥ 0 | 0.09 | — | — | routed |
 
 The controller is routed once, by the kit's stock OpenROAD flow at 50 MHz with the slow and fast
 Liberty corners and a 5 % derate (`flow`), and its slacks stand in the tt column. It takes
-11,690 um2 in 909 cells (100 flops, 10 `sg13g2_lgcp_1` clock gates). UP is constrained as an
+11,766 um2 in 912 cells (100 flops, 10 `sg13g2_lgcp_1` clock gates). UP is constrained as an
 input 0.5 to 2.5 ns after CLK, the comparator's measured delay range. In every regulator bench
 the controller's bridges switch the flops' clock-to-output delay (`dfrbp_1` at 23 fF: 170, 250
 and 390 ps at the fast, typical and slow Liberty) after the routed clock latency to the latest
-flop (370, 590 and 920 ps from the flow on d857145; 380, 600 and 930 ps in the CI run), taken at
+flop (370, 590 and 920 ps from the flow on d857145, and the same in the CI run), taken at
 the Liberty corner of the run's VIN. From CLK to a unit's
 enable that is 590, 890 and 1360 ps at ff_cold, tt and ss_hot (`ctrl_smoke`, `signoff sim` at
 d857145 outside CI).
@@ -168,11 +168,11 @@ d857145 outside CI).
 
 The ground current row counts the analog blocks only, as the specification defines it: 48.2 uA
 at tt and 1 mA (`reg`, core extracted). The controller draws no current in those benches, because
-it runs as RTL through `d_cosim`. Its own power comes from the flow: 137 uW at 50 MHz at the
+it runs as RTL through `d_cosim`. Its own power comes from the flow: 136 uW at 50 MHz at the
 typical Liberty, with the switching activity of a 200-cycle mode-1 gate-level run of the routed
-netlist (flops 70 uW, logic 31 uW, clock tree 36 uW; 19 flops clocked every cycle, in the CI run
-of 0a9b899). That is 114 uA from 1.2 V, so the macro's whole quiescent current at tt and 1 mA is
-about 162 uA. The plan allows 50 uW for the
+netlist (flops 69 uW, logic 32 uW, clock tree 35 uW; 19 flops clocked every cycle, in the CI run
+of e3273e1). That is 113 uA from 1.2 V, so the macro's whole quiescent current at tt and 1 mA is
+about 161 uA. The plan allows 50 uW for the
 controller, so this stays an open item (`ctrl_power` in `signoff/pending`). The register's
 groups, the keeper's slow state and the reset synchroniser are clock-gated, UP reaches only the
 register group at the thermometer's edge and the keeper only in a cycle where it acts, and the
@@ -237,7 +237,7 @@ yet is listed in `signoff/pending`; for a user the items below matter most.
 | item | best figure | source |
 |---|---|---|
 | mode 1 a few uA below each unit step | 3, 3 and 1 of 72 model cases slip in their last 64 cycles at tt, ss_hot and ff_cold, with the comparator's estimated noise | model |
-| controller power | 137 uW at 50 MHz against the plan's 50 uW | routed, mode-1 activity |
+| controller power | 136 uW at 50 MHz against the plan's 50 uW | routed, mode-1 activity |
 | mode 1 below about 80 uA | mode 3.9 to 4.1 at 20 uA (stretch row) | model |
 | VOUT after a 2 → 0.1 mA release | 287, 169 and 409 mV above VREF at tt, ss_hot and ff_cold, back within 20 mV after 1.3 to 2.0 us (`release`, goals 100 mV and 1 us; the model gives 406 mV and 1.94 us at ff_cold) | core extracted |
 | start-up overshoot with a 900 ohm load | 92.5, 33.4 and 116.9 mV above VREF at tt, ss_hot and ff_cold (Figure 2; goal 100 mV); a lighter load overshoots more and can approach VIN, as the 2 → 0.1 mA release does | core extracted |

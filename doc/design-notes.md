@@ -170,9 +170,9 @@ gone: it ran with the linear cell law, and acquisition is now the project row `a
   before at every corner and unit_edge read 2, 3 and 2 of 72, but without noise the 0.1 to 2 mA
   step at ff_cold slipped (a borrow at the end of the overshoot's run). Asked only outside a run
   and taken on the next cycle only (kept), acquisition is as before also without noise and
-  unit_edge reads 3, 3 and 1 of 72. In the CI run of 0a9b899 `unit_edge` reads lco_mode 1 with
-  no slip (ripple 8.68 mV, word 15), the model's cases 3, 3 and 1 of 72, and every other
-  transistor figure is as in the CI run of 6cc2da5, so the borrow acted in no other bench. None of the cases left ends with the register
+  unit_edge reads 3, 3 and 1 of 72. In the CI runs of 0a9b899 and e3273e1 `unit_edge` reads
+  lco_mode 1 with no slip (ripple 8.68 mV, word 15), the model's cases 3, 3 and 1 of 72, and every
+  other transistor figure is as in the CI run of 6cc2da5, so the borrow acted in no other bench. None of the cases left ends with the register
   one unit high and the word at 0. They slip one to eight times in their last 64 cycles while the
   keeper hunts about its balance (tt, ff_cold), or at ss_hot while the word sits a few sixteenths
   high, which the output conductance absorbs (about 1 mV on VOUT, too little to warn), so only
